@@ -1,0 +1,37 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/lo.toml
+CORNER ?= tt
+REVIEW = core_dc steer_op ladder_dc comp_delay comp_push reg_line latch_drive
+
+.PHONY: setup run test signoff bench review pending clean
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+run: setup
+	$(SIGNOFF) sim $(CONFIG) wave --corner tt
+	$(PYTHON) scripts/plot_wave.py build/signoff/lo.sim.wave/spec/wave/tt doc/lo_wave.png
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+
+bench: setup
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+review: setup
+	@for bench in $(REVIEW); do \
+	  for corner in tt slow fast; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

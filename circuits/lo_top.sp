@@ -1,0 +1,25 @@
+.subckt lo_top iref vref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 lo vdd vss
+xcore iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd vss lo_core
+xladder vref vh vl vss lo_ladder
+xhigh ramp vh r vbn vloop vdd vss lo_comp_high
+xlow vl ramp s vbp vloop vdd vss lo_comp_low
+xbias vbn vcn vbp vdd vss lo_bias
+xlatch s r q qb chg chgb vloop vss lo_latch
+xreg vref vbn vloop vdd vss lo_reg
+xbuffer q lo vdd vss lo_buffer
+
+* estimated wire loads
+* ramp wiring to both comparator inputs, 0.1 pF as in the frequency plan
+cwire_ramp ramp vss 100f
+cwire_vh vh vss 20f
+cwire_vl vl vss 20f
+cwire_s s vss 10f
+cwire_r r vss 10f
+cwire_chg chg vss 30f
+cwire_chgb chgb vss 30f
+cwire_q q vss 10f
+cwire_qb qb vss 5f
+cwire_vbn vbn vss 50f
+cwire_vcn vcn vss 30f
+cwire_vbp vbp vss 30f
+.ends

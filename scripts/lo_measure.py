@@ -1,0 +1,236 @@
+"""Measurements on LO waveforms and netlists that ngspice's .meas can't make."""
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_wave(path):
+    """Read an ngspice wrdata file of one vector: time and value columns."""
+    if not os.path.exists(path):
+        raise MeasureError(f"no waveform file {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if len(values) != 2:
+                raise MeasureError(f"{path}:{number}: expected time and value, got {len(values)} columns")
+            rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} samples")
+    data = np.array(rows)
+    time, value = data[:, 0], data[:, 1]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, value
+
+
+def crossings(time, value, level, edge):
+    """Interpolated times where value crosses level on a rising or falling edge."""
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mid_level(value):
+    return 0.5 * (np.max(value) + np.min(value))
+
+
+def duty_cycle(time, value, periods):
+    """Mean high time over exactly `periods` periods that start at a rising edge, in percent."""
+    level = mid_level(value)
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if len(rises) < periods + 1:
+        raise MeasureError(f"only {len(rises)} rising edges, {periods + 1} needed")
+    start, end = rises[0], rises[periods]
+    inside = falls[(falls > start) & (falls < end)]
+    if len(inside) != periods:
+        raise MeasureError(f"{len(inside)} falling edges in {periods} periods")
+    high = np.sum(inside - rises[:periods])
+    return 100.0 * high / (end - start)
+
+
+def blackman_harris(count):
+    n = np.arange(count)
+    phase = 2 * np.pi * n / (count - 1)
+    return (0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase)
+            - 0.01168 * np.cos(3 * phase))
+
+
+def spectrum(time, value, start, stop, samples):
+    """Amplitude spectrum of the window start..stop, resampled uniformly, Blackman-Harris window."""
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"waveform covers {time[0]:.3g}..{time[-1]:.3g} s, not {start:.3g}..{stop:.3g} s")
+    grid = np.linspace(start, stop, samples, endpoint=False)
+    signal = np.interp(grid, time, value)
+    signal = signal - np.mean(signal)
+    window = blackman_harris(samples)
+    amplitude = np.abs(np.fft.rfft(signal * window)) * 2 / np.sum(window)
+    frequency = np.fft.rfftfreq(samples, grid[1] - grid[0])
+    return frequency, amplitude
+
+
+def largest_spur(time, value, start, stop, samples=1 << 15, lobe_bins=5, harmonics=10):
+    """Largest line other than the carrier and its harmonics, in dBc, and its frequency.
+
+    Each line's power is summed over its main lobe. The carrier is the
+    largest line; bins within lobe_bins of any multiple of it up to the given
+    harmonic are left out, and so is the band near DC. The search ends at
+    that harmonic plus the lobe.
+    """
+    frequency, amplitude = spectrum(time, value, start, stop, samples)
+    step = frequency[1]
+    low = lobe_bins + 1
+    peak = low + int(np.argmax(amplitude[low:]))
+    if 0 < peak < len(amplitude) - 1:
+        a, b, c = np.log(amplitude[peak - 1:peak + 2])
+        offset = 0.5 * (a - c) / (a - 2 * b + c)
+    else:
+        offset = 0.0
+    carrier_frequency = (peak + offset) * step
+    bins = np.arange(len(amplitude))
+    excluded = bins < low
+    for k in range(1, harmonics + 1):
+        excluded |= np.abs(bins - k * carrier_frequency / step) <= lobe_bins
+    excluded |= bins > (harmonics * carrier_frequency / step + lobe_bins)
+    if np.all(excluded):
+        raise MeasureError("no bin is left to search for a spur")
+    candidates = np.where(excluded, 0.0, amplitude)
+    spur = int(np.argmax(candidates))
+    ratio = line_power(amplitude, spur, lobe_bins) / line_power(amplitude, peak, lobe_bins)
+    return 10 * np.log10(ratio), spur * step, carrier_frequency
+
+
+def line_power(amplitude, centre, lobe_bins):
+    """Power of one line summed over its main lobe, so that it does not depend on where it falls between bins."""
+    half = lobe_bins - 1
+    lobe = amplitude[max(centre - half, 0):centre + half + 1]
+    return float(np.sum(lobe ** 2))
+
+
+def count_mos(netlist_text, top):
+    """MOS devices in the expanded hierarchy under subcircuit top (None: the whole deck)."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    bodies = {None: []}
+    current = None
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1].lower()
+            bodies[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("x"):
+            model = None
+            fingers = 1
+            parameters = False
+            for field in fields[1:]:
+                if "=" in field:
+                    parameters = True
+                    name, _, value = field.partition("=")
+                    if name.lower() == "ng":
+                        try:
+                            fingers = int(float(value))
+                        except ValueError:
+                            raise MeasureError(f"unreadable finger count: {line.strip()}")
+                elif not parameters:
+                    model = field.lower()
+            if model is None:
+                raise MeasureError(f"instance without a subcircuit name: {line.strip()}")
+            bodies[current].append((model, fingers))
+    mos = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+    memo = {}
+
+    def expand(name, depth=0):
+        if depth > 50:
+            raise MeasureError(f"hierarchy too deep at {name}")
+        if name in memo:
+            return memo[name]
+        total = 0
+        for model, fingers in bodies[name]:
+            if model in mos:
+                total += fingers
+            elif model in bodies:
+                total += expand(model, depth + 1)
+        memo[name] = total
+        return total
+
+    key = None if top is None else top.lower()
+    if key not in bodies:
+        raise MeasureError(f"no subcircuit {top} in the netlist")
+    return expand(key)
+
+
+def ngspice_text(folder):
+    """The deck that ngspice ran, with the cells it included."""
+    parts = []
+    for name in ("run.sp", "cells.spice"):
+        path = os.path.join(folder, name)
+        if not os.path.exists(path):
+            raise MeasureError(f"no {path}")
+        with open(path) as handle:
+            parts.append(handle.read())
+    return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("measure", choices=["duty", "spur", "mos"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--wave", default="lo.txt")
+    parser.add_argument("--periods", type=int, default=5)
+    parser.add_argument("--start", type=float, default=0.5e-6, help="seconds; duty and spur ignore what comes before")
+    parser.add_argument("--stop", type=float, default=4.5e-6)
+    parser.add_argument("--top", default="lo_top")
+    args = parser.parse_args(argv)
+    try:
+        if args.measure == "duty":
+            time, value = load_wave(os.path.join(args.folder, args.wave))
+            keep = time >= args.start
+            time, value = time[keep], value[keep]
+            print(f"duty_pct = {duty_cycle(time, value, args.periods):.4f}")
+        elif args.measure == "spur":
+            time, value = load_wave(os.path.join(args.folder, args.wave))
+            level, where, carrier = largest_spur(time, value, args.start, args.stop)
+            print(f"carrier_mhz = {carrier / 1e6:.4f}")
+            print(f"spur_mhz = {where / 1e6:.4f}")
+            print(f"spur_dbc = {level:.2f}")
+        else:
+            print(f"mos_count = {count_mos(ngspice_text(args.folder), args.top)}")
+    except MeasureError as error:
+        print(f"lo_measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
