@@ -1,0 +1,68 @@
+lo_core steering operating points
+
+* supply and reference
+vsupply vdd 0 {vdd}
+ireference vdd iref 10u
+
+* code inputs at vdd levels through 1 kohm
+vcode0 code0_drive 0 0
+vcode1 code1_drive 0 0
+vcode2 code2_drive 0 0
+vcode3 code3_drive 0 0
+vcode4 code4_drive 0 0
+vcode5 code5_drive 0 0
+vcode6 code6_drive 0 0
+vcode7 code7_drive 0 0
+vcode8 code8_drive 0 0
+vcode9 code9_drive 0 {vdd}
+rcode0 code0_drive code0 1k
+rcode1 code1_drive code1 1k
+rcode2 code2_drive code2 1k
+rcode3 code3_drive code3 1k
+rcode4 code4_drive code4 1k
+rcode5 code5_drive code5 1k
+rcode6 code6_drive code6 1k
+rcode7 code7_drive code7 1k
+rcode8 code8_drive code8 1k
+rcode9 code9_drive code9 1k
+
+* steering inputs at vloop levels through 1 kohm
+vchg chg_drive 0 0.9
+vchgb chgb_drive 0 0
+rchg chg_drive chg 1k
+rchgb chgb_drive chgb 1k
+
+* ramp held; the pmos pair is worst on at the bottom and worst off at the top
+vramp ramp 0 0.3
+
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 lo_core
+
+* gate loads standing in for the bias users
+xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
+xload_vcn 0 vcn 0 0 sg13_lv_nmos w=10u l=0.5u
+
+.control
+set num_threads=1
+save v(ramp)
+
+* charging, ramp at the bottom
+op
+let now = @n.xdut.xsteer_charge.nsg13_lv_pmos[vgt]
+set p_on = $&now
+let now = @n.xdut.xsteer_discharge_dump.nsg13_lv_nmos[vgt]
+set n_on = $&now
+let now = @n.xdut.xsteer_discharge.nsg13_lv_nmos[vgt]
+set n_off = $&now
+
+* charging, ramp at the top with overshoot
+alter vramp dc = 0.84
+op
+let now = @n.xdut.xsteer_charge_dump.nsg13_lv_pmos[vgt]
+set p_off = $&now
+
+echo "steer_p_on_vov = $p_on"
+echo "steer_p_off_vov = $p_off"
+echo "steer_n_on_vov = $n_on"
+echo "steer_n_off_vov = $n_off"
+.endc
+.end

@@ -1,0 +1,67 @@
+# gairel LO: self-calibrating relaxation-oscillator local oscillator
+
+This IP is the local oscillator of an automotive AM tuner. It covers 9.0 to 10.16 MHz, so that AM channels up-convert to a 10.7 MHz IF, and a start-up frequency search lands it within 10 kHz of the programmed channel. It is built at transistor level in IHP SG13G2 with sg13_lv devices, cap_cmim and rppd, for a 1.08 to 1.32 V supply shared with switching logic and −40 to 125 °C.
+
+A 2 pF cap_cmim is charged and discharged by two matched, cascoded current sources, and two continuous-time comparators turn the ramp around at 0.3 V and 0.8 V. A NOR SR latch holds the direction and an inverter chain on a filtered rail drives the mixer. The ramp current is a fixed base current plus a 10-bit binary array, all mirrored from the bench reference current, so a 10-bit code sets the frequency. The loop's CMOS stages run on a regulated 0.9 V rail (vloop), so that their delay does not follow the supply.
+
+```
+ IREF ─► lo_core: reference ─► base + 10-bit array ─► PMOS sum mirror ÷4 ─► charge source ──┐
+         code[9:0] ─► bit switches                              └──► discharge source ──┤
+         chg / chgb ◄──────────────────────────────────┐                                 ▼ ramp, 2 pF
+ VREF ─► lo_ladder ── vh 0.8 V ─► lo_comp_high (NMOS pair) ── r ─► lo_latch ── q ─► lo_buffer ─► lo
+                  └── vl 0.3 V ─► lo_comp_low  (PMOS pair) ── s ─┘  (drivers)     (filtered rail)
+ lo_bias: tail bias of lo_comp_low          lo_reg: vloop = 0.9 V from VREF
+ lo_cal (SystemVerilog, not built yet): clk_ref, target ─► code[9:0]
+```
+
+## Blocks
+
+Each analog block is one hand-written SPICE subcircuit in `circuits/`. `lo_top` only connects the leaves and the estimated wire loads between them, and every bench includes it.
+
+| Cell | Contents | Ports |
+|---|---|---|
+| lo_core | cascoded reference diode, base source, 10-bit array with one cascode and one switch a bit, fine bits through a PMOS turn-around, 4:1 PMOS sum mirror, steered charge and discharge sources, 2 pF cap_cmim in four parts | iref, code0..code9, chg, chgb, ramp, vbn, vcn, vdd, vss |
+| lo_ladder | rppd ladder on VREF with a cap_cmim on each tap | vref, vh, vl, vss |
+| lo_comp_high | NMOS pair, cross-coupled PMOS load, output stage on vdd, two inverters on vloop | inp, inn, out, vbn, vloop, vdd, vss |
+| lo_comp_low | PMOS pair in weak inversion, cross-coupled NMOS load, output stage and two inverters on vloop | inp, inn, out, vbp, vloop, vdd, vss |
+| lo_bias | tail bias of lo_comp_low, mirrored from vbn | vbn, vcn, vbp, vdd, vss |
+| lo_latch | NOR SR latch and the chg and chgb drivers, on vloop | s, r, q, qb, chg, chgb, vloop, vss |
+| lo_reg | regulator for vloop (0.9 V from VREF), PMOS pass device, decoupled | vref, vbn, vloop, vdd, vss |
+| lo_buffer | inverter chain on an RC-filtered rail, driving the 0.5 pF mixer port | in, lo, vdd, vss |
+
+The comparator outputs are high when v(inp) > v(inn). In lo_top, lo_comp_low compares vl with the ramp and sets the latch (charge), and lo_comp_high compares the ramp with vh and resets it (discharge).
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the team's machines, with ngspice 45, Python 3 and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make run` | installs the Python packages, simulates the whole LO at tt and code 512, prints its frequency, duty cycle and supply current, and writes `doc/lo_wave.png` |
+| `make test` | installs the Python packages, runs the measurement tests (pytest), then `signoff run signoff/lo.toml` whole, and prints the pending list |
+| `make bench BENCH=osc CORNER=slow` | one bench at one corner, while designing |
+| `make review` | the block runs of the design review at tt, slow and fast |
+
+`.ci/run` runs `make test` on a fresh clone. No Debian package is needed beyond what the machine image carries (ngspice, signoff and the kit); the Python packages are in `requirements.txt`.
+
+## Verification
+
+The benches are plain ngspice decks on lo_top in `benches/`. The supply comes through 0.5 Ω, VREF through 100 Ω, the code bits through 1 kΩ from drivers on vdd, and the LO drives 0.5 pF. Transients start from `.ic` on the ramp and the latch, except the start-up bench. Junction areas come from the SG13G2 MOS models, which compute them when they are left at zero. The measurements that `.meas` can't make (duty cycle, the spur search with a Blackman-Harris window, the MOS count) are in `scripts/lo_measure.py`, with tests in `tests/`.
+
+| Bench | Figure | Method |
+|---|---|---|
+| osc | freq_mhz | code 512, 20 periods after the first |
+| startup | time_us | supply, IREF and VREF ramp up in 1 µs; time to the end of the first LO swing from below 20 % to above 80 % of vdd |
+| trim | freq_code0_mhz, freq_code1023_mhz, mos_count | 8 periods at each code; the MOS count of the netlist that ran, fingers counted |
+| push | pushing_pct_per_v | code 512 at 1.08, 1.2 and 1.32 V at the corner's process and temperature, largest \|Δf\|/f/ΔV of the two steps |
+| ripple | spur_dbc | 20 mV of 2 MHz on the supply, spectrum of lo over 0.5 to 4.5 µs, largest line other than the carrier and its harmonics |
+| duty | duty_pct | code 512, mean over 5 periods, under mismatch |
+| idd | current_ua | mean supply current over 5 periods of a transient, including IREF |
+| noise | pn_10k_dbc_hz | estimate: `.noise` of each comparator at its trip point, referred to jitter through the ramp slope |
+| stab | phase_margin_deg | loop gain of lo_reg at its lightest and heaviest load |
+
+The model, the calibration logic and the drawn core are not built yet; their rows stand in `signoff/pending`.
