@@ -6,16 +6,16 @@ lo frequency at code 512
 * start charging from just above the low threshold
 .ic v(xtop.ramp)=0.32 v(xtop.q)=0.9 v(xtop.qb)=0
 
-.tran 50p 3.3u
+.tran 50p 3.8u
 .control
 set num_threads=1
 save v(lo)
 run
-meas tran edge_first when v(lo)=0.5 rise=2
-meas tran edge_last when v(lo)=0.5 rise=22
-if (edge_last > edge_first)
-  let freq = 20/(edge_last - edge_first)/1e6
-  echo "freq_mhz = $&freq"
-end
+
+* 20 periods after four, once vloop has settled from the start
+meas tran edge_first when v(lo)=0.5 rise=5
+meas tran edge_last when v(lo)=0.5 rise=25
+let freq = 20/(edge_last - edge_first)/1e6
+echo "freq_mhz = $&freq"
 .endc
 .end

@@ -9,18 +9,18 @@ lo frequency at codes 0 and 1023
 set num_threads=1
 save v(lo)
 
-* eight periods after one, long enough for 5 MHz at code 0
-tran 50p 2.0u
-meas tran edge_first when v(lo)=0.5 rise=2
-meas tran edge_last when v(lo)=0.5 rise=10
+* eight periods after three, long enough for 5.5 MHz at code 0
+tran 50p 2.3u
+meas tran edge_first when v(lo)=0.5 rise=4
+meas tran edge_last when v(lo)=0.5 rise=12
 let freq = 8/(edge_last - edge_first)/1e6
 echo "freq_code0_mhz = $&freq"
 
 alterparam code=1023
 reset
-tran 50p 1.2u
-meas tran edge_first when v(lo)=0.5 rise=2
-meas tran edge_last when v(lo)=0.5 rise=10
+tran 50p 1.3u
+meas tran edge_first when v(lo)=0.5 rise=4
+meas tran edge_last when v(lo)=0.5 rise=12
 let freq = 8/(edge_last - edge_first)/1e6
 echo "freq_code1023_mhz = $&freq"
 .endc
