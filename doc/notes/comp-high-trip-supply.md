@@ -1,7 +1,9 @@
 # lo_comp_high's trip point follows the supply
 
-comp_delay (make review) shows lo_comp_high's trip point moving 0.49 mV at tt, 0.73 mV at slow and 0.33 mV at fast over 1.08 to 1.32 V, against 0.15 mV. Its built-in offset is −7 to −9 mV.
+comp_delay (make review) shows lo_comp_high's static trip point moving 0.49 mV at tt, 0.73 mV at slow and 0.33 mV at fast over 1.08 to 1.32 V, against 0.15 mV in the budget. Its built-in offset is −7 to −9 mV.
 
-Cause: the pair's drains sit at vdd − Vsg, only about 0.12 V above the tail at 1.08 V, so the first stage's gain follows the supply and scales the offset. The offset itself comes from the output stage, whose turn-around diode sits near 0.58 V while the inverter switches near 0.37 V. Wider loads removed the trip shift (0.05 mV at tt) but raised the delay to 1.9 ns and its change over supply to 50 to 75 ps.
+Cause: the pair's drains sit at vdd − Vsg, only about 0.12 V above the tail at 1.08 V, so the first stage's gain follows the supply and scales the offset. At the trip, the pull PMOS drain sits at the inverter threshold (0.35 to 0.41 V) and the turn-around PMOS drain at about 0.58 V, so their channel-length modulation also shifts with vdd.
 
-Fix: open. A cascode referred to vdd on the output mirrors, or a turn-around diode matched to the inverter threshold, comes next.
+Note that the delay in comp_delay is measured from the nominal threshold crossing at the LO's own ramp slope, so it already contains the trip point's shift with vdd. That delay moves only 11 to 14 ps over supply, because the offset's shift cancels most of the change of the output stage's slew current. A variant with the trip shift at 0.09 to 0.12 mV (turn-around node near 0.42 V, first inverter 1/1 µm) moved the delay by 58 to 61 ps instead, so it was not kept.
+
+Fix: the budget is held by the delay figure, which counts both effects together. A lower trip shift together with a small delay shift needs pull devices with less channel-length modulation and more current (open).
