@@ -7,109 +7,119 @@ xreference_cascode iref vcn vbn vss sg13_lv_nmos w=20u l=0.5u
 xgate_resistor iref vcn vss rppd w=1u l=4u
 
 * pmos cascode bias
-xbias_sink bias_drain vbn vss vss sg13_lv_nmos w=10u l=34u
-xbias_cascode vcp vcn bias_drain vss sg13_lv_nmos w=2u l=2u
-xbias_pdiode vcp vcp vdd vdd sg13_lv_pmos w=2u l=8u
+xbias_sink vcp vbn vss vss sg13_lv_nmos w=10u l=34u
+xbias_diode vcp vcp vdd vdd sg13_lv_pmos w=2u l=8u  $ long so vcp leaves the pmos mains about 0.15 v at slow
 
-* base source, about 60 ua
-xbase1 base_drain vbn vss vss sg13_lv_nmos w=72u l=34u
-xbase2 base_drain vbn vss vss sg13_lv_nmos w=72u l=34u
-xbase3 base_drain vbn vss vss sg13_lv_nmos w=72u l=34u
+* sum node regulator
+* holds the sum node at the mirror drain, near the ramp mean, by driving the pmos gate line;
+* the array drains and the mirror's input then sit at ground-referred levels like the outputs
+xregulator_tail regulator_tail vbn vss vss sg13_lv_nmos w=20u l=34u  $ about 4 ua
+xregulator_sense regulator_mirror sum regulator_tail vss sg13_lv_nmos w=4u l=2u
+xregulator_reference pgate mirror_drain regulator_tail vss sg13_lv_nmos w=4u l=2u
+xregulator_diode regulator_mirror regulator_mirror vdd vdd sg13_lv_pmos w=4u l=1u
+xregulator_load pgate regulator_mirror vdd vdd sg13_lv_pmos w=4u l=1u
+* miller capacitor across the pmos input stage
+xregulator_miller pgate sum cap_cmim w=14u l=14u  $ about 0.3 pf
+
+* base source
+xbase1 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u  $ about 22 ua each
+xbase2 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
+xbase3 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
 xbase_cascode sum vcn base_drain vss sg13_lv_nmos w=60u l=2u
 
+* coarse units are 10 um by 84 um; narrow 34 um units lost current per um at slow against the base fingers
 * bit 9, 32 coarse units
-* a 5 um unit carries about 0.75 ua; narrow fingers sit at a higher threshold than the 40 um reference, so w is not 3 um
-xunit9_1 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_2 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_3 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_4 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_5 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_6 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_7 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_8 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_9 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_10 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_11 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_12 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_13 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_14 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_15 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_16 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_17 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_18 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_19 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_20 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_21 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_22 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_23 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_24 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_25 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_26 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_27 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_28 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_29 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_30 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_31 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit9_32 unit9 vbn vss vss sg13_lv_nmos w=5u l=34u
+xunit9_1 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_2 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_3 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_4 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_5 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_6 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_7 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_8 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_9 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_10 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_11 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_12 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_13 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_14 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_15 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_16 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_17 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_18 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_19 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_20 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_21 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_22 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_23 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_24 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_25 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_26 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_27 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_28 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_29 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_30 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_31 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit9_32 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch9 switch9 code9 unit9 vss sg13_lv_nmos w=16u l=0.13u
-xcascode9 sum vcn switch9 vss sg13_lv_nmos w=32u l=2u  $ l=2 for gain against the sum node
+xcascode9 sum vcn switch9 vss sg13_lv_nmos w=32u l=2u
 
 * bit 8, 16 coarse units
-xunit8_1 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_2 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_3 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_4 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_5 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_6 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_7 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_8 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_9 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_10 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_11 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_12 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_13 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_14 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_15 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit8_16 unit8 vbn vss vss sg13_lv_nmos w=5u l=34u
+xunit8_1 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_2 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_3 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_4 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_5 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_6 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_7 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_8 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_9 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_10 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_11 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_12 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_13 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_14 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_15 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit8_16 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch8 switch8 code8 unit8 vss sg13_lv_nmos w=8u l=0.13u
 xcascode8 sum vcn switch8 vss sg13_lv_nmos w=16u l=2u
 
 * bit 7, 8 coarse units
-xunit7_1 unit7 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit7_2 unit7 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit7_3 unit7 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit7_4 unit7 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit7_5 unit7 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit7_6 unit7 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit7_7 unit7 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit7_8 unit7 vbn vss vss sg13_lv_nmos w=5u l=34u
+xunit7_1 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit7_2 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit7_3 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit7_4 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit7_5 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit7_6 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit7_7 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit7_8 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch7 switch7 code7 unit7 vss sg13_lv_nmos w=4u l=0.13u
 xcascode7 sum vcn switch7 vss sg13_lv_nmos w=8u l=2u
 
 * bit 6, 4 coarse units
-xunit6_1 unit6 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit6_2 unit6 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit6_3 unit6 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit6_4 unit6 vbn vss vss sg13_lv_nmos w=5u l=34u
+xunit6_1 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit6_2 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit6_3 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit6_4 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch6 switch6 code6 unit6 vss sg13_lv_nmos w=2u l=0.13u
 xcascode6 sum vcn switch6 vss sg13_lv_nmos w=4u l=2u
 
 * bit 5, 2 coarse units
-xunit5_1 unit5 vbn vss vss sg13_lv_nmos w=5u l=34u
-xunit5_2 unit5 vbn vss vss sg13_lv_nmos w=5u l=34u
+xunit5_1 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
+xunit5_2 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch5 switch5 code5 unit5 vss sg13_lv_nmos w=1u l=0.13u
 xcascode5 sum vcn switch5 vss sg13_lv_nmos w=2u l=2u
 
 * bit 4, 1 coarse unit
-xunit4_1 unit4 vbn vss vss sg13_lv_nmos w=5u l=34u
+xunit4_1 unit4 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch4 switch4 code4 unit4 vss sg13_lv_nmos w=0.5u l=0.13u
 xcascode4 sum vcn switch4 vss sg13_lv_nmos w=1u l=2u
 
 * fine diode fed by one coarse unit through a pmos turn-around
-xunit_fine fine_pgate vbn vss vss sg13_lv_nmos w=5u l=34u
+xunit_fine fine_pgate vbn vss vss sg13_lv_nmos w=10u l=84u
 xturn_diode fine_pgate fine_pgate vdd vdd sg13_lv_pmos w=2u l=2u
 xturn_source fine_gate fine_pgate vdd vdd sg13_lv_pmos w=2u l=2u
-xfine_diode fine_gate fine_gate vss vss sg13_lv_nmos w=7.75u l=34u  $ tuned on the kit model so the 15 to 16 step stays positive at fast
+xfine_diode fine_gate fine_gate vss vss sg13_lv_nmos w=7.75u l=34u  $ tuned on the kit model so the 15 to 16 step stays positive
 
 * bit 3, 8 fine widths
 xfine3 unit3 fine_gate vss vss sg13_lv_nmos w=4u l=34u
@@ -133,27 +143,31 @@ xcascode0 sum vcn switch0 vss sg13_lv_nmos w=0.15u l=2u
 
 * sum mirror, divides by four, wide-swing cascoded
 * pmos fingers stay at 20 um; wider single fingers show a higher threshold in the kit model
-xsum_diode sum_mid sum vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4
+xsum_source sum_mid pgate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4
 xsum_cascode sum vcp sum_mid vdd sg13_lv_pmos w=80u l=0.3u ng=4
-xcharge_source charge_mid sum vdd vdd sg13_lv_pmos w=20u l=0.5u
+xcharge_source charge_mid pgate vdd vdd sg13_lv_pmos w=20u l=0.5u
 xcharge_cascode charge_top vcp charge_mid vdd sg13_lv_pmos w=20u l=0.3u
-xmirror_source mirror_mid sum vdd vdd sg13_lv_pmos w=20u l=0.5u
-xmirror_cascode discharge_gate vcp mirror_mid vdd sg13_lv_pmos w=20u l=0.3u
+xmirror_source mirror_mid pgate vdd vdd sg13_lv_pmos w=20u l=0.5u
+xmirror_cascode mirror_drain vcp mirror_mid vdd sg13_lv_pmos w=20u l=0.3u
 
 * charge steering, dump to vss
 xsteer_charge ramp chgb charge_top charge_top sg13_lv_pmos w=4u l=0.13u
 xsteer_charge_dump vss chg charge_top charge_top sg13_lv_pmos w=4u l=0.13u
 
 * discharge diode, wide-swing cascoded
-xdischarge_diode discharge_mid discharge_gate vss vss sg13_lv_nmos w=20u l=2u
-xdischarge_diode_cascode discharge_gate vcn discharge_mid vss sg13_lv_nmos w=4u l=0.5u
+* the mirror current through two resistors sets the mirror drain near the ramp mean
+* and lifts the cascode gates, so the discharge source keeps about 0.15 v at every corner
+xmirror_resistor mirror_drain discharge_bias vss rppd w=1u l=16u  $ about 4 kohm
+xdischarge_resistor discharge_bias discharge_gate vss rppd w=1u l=30u  $ about 8 kohm
+xdischarge_diode discharge_mid discharge_gate vss vss sg13_lv_nmos w=20u l=4u  $ l=4 keeps its output resistance at 0.15 v of drain
+xdischarge_diode_cascode discharge_gate discharge_bias discharge_mid vss sg13_lv_nmos w=20u l=0.5u
 
 * discharge source and steering
-xdischarge_source steer_common discharge_gate vss vss sg13_lv_nmos w=20u l=2u
+xdischarge_source steer_common discharge_gate vss vss sg13_lv_nmos w=20u l=4u
 xsteer_discharge discharge_ramp chgb steer_common vss sg13_lv_nmos w=4u l=0.13u
 xsteer_discharge_dump discharge_dump chg steer_common vss sg13_lv_nmos w=4u l=0.13u
-xdischarge_cascode ramp vcn discharge_ramp vss sg13_lv_nmos w=4u l=0.5u
-xdischarge_cascode_dump vdd vcn discharge_dump vss sg13_lv_nmos w=4u l=0.5u
+xdischarge_cascode ramp discharge_bias discharge_ramp vss sg13_lv_nmos w=20u l=0.5u
+xdischarge_cascode_dump vdd discharge_bias discharge_dump vss sg13_lv_nmos w=20u l=0.5u
 
 * ramp capacitor in four equal parts
 xramp_cap1 ramp vss cap_cmim w=18.26u l=18.26u
