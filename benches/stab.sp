@@ -6,18 +6,18 @@ xdiode vbn vbn 0 0 sg13_lv_nmos w=40u l=34u
 vref vrefsrc 0 1.0
 rref vrefsrc vref 100
 xreg vref vbn vloop vdd 0 lo_reg
-* loop break at the sense gate
+* loop break at the sense gate, returned at the feedback tap
 vinj inj 0 dc 0 ac 1
 cbreak inj xreg.sense 1
 * lightest load is the bleed alone, mean and peak loads of the loop stages follow
 iload vloop 0 0
 .control
 set num_threads=1
-save v(vloop) v(xreg.sense)
+save v(xreg.feedback) v(xreg.sense)
 foreach load 0 40u 100u
 alter iload dc = $load
 ac dec 40 1k 1g
-let tloop = -v(vloop)/v(xreg.sense)
+let tloop = -v(xreg.feedback)/v(xreg.sense)
 let mag = db(tloop)
 let ph = 180*cph(tloop)/pi
 let fu = -1

@@ -6,11 +6,18 @@ xdiode vbn vbn 0 0 sg13_lv_nmos w=40u l=34u
 vref vrefsrc 0 1.0
 rref vrefsrc vref 100
 xreg vref vbn vloop vdd 0 lo_reg
-* set and reset pulses of a 10 MHz loop
-vset sdrv 0 pulse(0 0.9 10n 100p 100p 2n 100n)
-vreset rdrv 0 pulse(0 0.9 60n 100p 100p 2n 100n)
-rset sdrv s 1k
-rreset rdrv r 1k
+* set and reset pulses of a 10 MHz loop, low-going into the comparators' output inverters
+vset sdrv 0 pulse(0.9 0 10n 100p 100p 2n 100n)
+vreset rdrv 0 pulse(0.9 0 60n 100p 100p 2n 100n)
+rset sdrv sin 1k
+rreset rdrv rin 1k
+* output inverters of the comparators, same size
+xsetp s sin vloop vloop sg13_lv_pmos w=2u l=0.13u
+xsetn s sin 0 0 sg13_lv_nmos w=1u l=0.13u
+xresetp r rin vloop vloop sg13_lv_pmos w=2u l=0.13u
+xresetn r rin 0 0 sg13_lv_nmos w=1u l=0.13u
+cs s 0 10f
+cr r 0 10f
 xlatch s r q qb chg chgb vloop 0 lo_latch
 * steering gates of the core
 cchg chg 0 30f
@@ -26,7 +33,7 @@ bsin rsin 0 v = v(xbuf.rail)*sin(2*3.14159265*2e6*time)
 .tran 20p 3u
 .control
 set num_threads=1
-save v(s) v(r) v(q) v(chg) v(chgb) v(lo) v(xbuf.rail) v(vdd) v(vloop) v(rcos) v(rsin) i(vdd)
+save v(sin) v(rin) v(s) v(r) v(q) v(chg) v(chgb) v(lo) v(xbuf.rail) v(vdd) v(vloop) v(rcos) v(rsin) i(vdd)
 run
 meas tran tsc trig v(s) val=0.45 rise=25 targ v(chg) val=0.45 rise=25
 meas tran trc trig v(r) val=0.45 rise=25 targ v(chgb) val=0.45 rise=25
@@ -34,6 +41,13 @@ let delay_s_to_chg_ns = tsc*1e9
 let delay_r_to_chgb_ns = trc*1e9
 echo "delay_s_to_chg_ns = $&delay_s_to_chg_ns"
 echo "delay_r_to_chgb_ns = $&delay_r_to_chgb_ns"
+* from the inverters' inputs, so the latch's input load counts
+meas tran tisc trig v(sin) val=0.45 fall=25 targ v(chg) val=0.45 rise=25
+meas tran tirc trig v(rin) val=0.45 fall=25 targ v(chgb) val=0.45 rise=25
+let delay_inverter_to_chg_ns = tisc*1e9
+let delay_inverter_to_chgb_ns = tirc*1e9
+echo "delay_inverter_to_chg_ns = $&delay_inverter_to_chg_ns"
+echo "delay_inverter_to_chgb_ns = $&delay_inverter_to_chgb_ns"
 meas tran tcs when v(chg)=v(chgb) rise=25
 meas tran tcr when v(chg)=v(chgb) fall=25
 meas tran chg_cross_set_v find v(chg) at=tcs

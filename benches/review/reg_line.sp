@@ -38,6 +38,14 @@ echo "line_mv = $&line_mv"
 ac lin 1 2meg 2meg
 let vloop_2mhz_mv = 20*mag(v(vloop))
 echo "vloop_ripple_2mhz_mv = $&vloop_2mhz_mv"
+* output impedance at the mean load over that of the 39 pF decoupling alone
+* the local loop through the cascode shows here as a peak if it is underdamped
+alter vdd ac = 0
+alter iload ac = 1
+ac dec 20 1meg 50meg
+let zratio = mag(v(vloop))*2*pi*frequency*39p
+let zout_over_decoupling = vecmax(zratio)
+echo "zout_over_decoupling = $&zout_over_decoupling"
 tran 0.2n 4u
 meas tran vbefore avg v(vloop) from=0.8u to=1u
 meas tran vlow min v(vloop) from=1u to=3u
