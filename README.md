@@ -33,7 +33,24 @@ The comparator outputs are high when v(inp) > v(inn). In lo_top, lo_comp_low com
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from one run of `signoff run signoff/lo.toml`, with the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle ran six fixed mismatch samples at each corner. The same run printed SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| lo_typical, frequency at code 512 | 9.0 to 10.16 MHz at tt | 9.67 | | | met |
+| lo_every_corner, frequency at code 512 | 7 to 13 MHz | 9.67 | 8.93 | 10.36 | met |
+| startup, to the first full swing | ≤ 10 µs | 2.60 | 4.71 | 3.78 | met |
+| trim_low, frequency at code 0 | ≤ 9.0 MHz, extracted core | 7.05 | 6.59 | 7.33 | met on the schematic; the core is not drawn |
+| trim_high, frequency at code 1023 | ≥ 10.16 MHz, extracted core | 12.19 | 11.16 | 13.26 | met on the schematic; the core is not drawn |
+| pushing, 1.08 to 1.32 V at code 512 | ≤ 1 %/V | 0.55 | 0.19 | 1.84 | missed at fast |
+| supply_ripple, largest spur | ≤ −40 dBc at tt | −50.7 (f0 + 2 MHz) | | | met |
+| duty_cycle, under mismatch | 47 to 53 % | 49.4 to 50.3 | 49.2 to 50.2 | 49.9 to 50.7 | met |
+| supply_current at code 512, with IREF | ≤ 600 µA at tt | 314 | | | met |
+| loop_rail_stability, lo_reg phase margin | ≥ 45° | 80.9 to 90.7 | 83.8 to 92.3 | 78.9 to 89.2 | met |
+| phase_noise at 10 kHz (stretch, estimate from .noise) | ≤ −60 dBc/Hz | −67.1 | −68.3 | −65.3 | met |
+| residual, model_agreement, logic and flow rows | | | | | not built |
+
+The whole LO has 199 MOS devices with fingers counted (printed by the trim bench from the netlist it ran), against 200 in the plan. The run took 19 minutes 46 seconds of wall time and 102 CPU-minutes on 8 cores; its longest bench is push (three transients of 3 µs at each corner). The planted fault (one of the four ramp capacitor parts left out) was caught by lo_typical at 12.34 MHz.
 
 ## Use
 
@@ -54,14 +71,14 @@ The benches are plain ngspice decks on lo_top in `benches/`. The supply comes th
 
 | Bench | Figure | Method |
 |---|---|---|
-| osc | freq_mhz | code 512, 20 periods after the first |
+| osc | freq_mhz | code 512, 20 periods after the first four, once vloop has settled |
 | startup | time_us | supply, IREF and VREF ramp up in 1 µs; time to the end of the first LO swing from below 20 % to above 80 % of vdd |
-| trim | freq_code0_mhz, freq_code1023_mhz, mos_count | 8 periods at each code; the MOS count of the netlist that ran, fingers counted |
-| push | pushing_pct_per_v | code 512 at 1.08, 1.2 and 1.32 V at the corner's process and temperature, largest \|Δf\|/f/ΔV of the two steps |
+| trim | freq_code0_mhz, freq_code1023_mhz, mos_count | 8 periods after three at each code; the MOS count of the netlist that ran, fingers counted |
+| push | pushing_pct_per_v | code 512 at 1.08, 1.2 and 1.32 V at the corner's process and temperature, largest \|Δf\|/f/ΔV of the two steps, 12 periods after nine |
 | ripple | spur_dbc | 20 mV of 2 MHz on the supply, spectrum of lo over 0.5 to 4.5 µs, largest line other than the carrier and its harmonics |
 | duty | duty_pct | code 512, mean over 5 periods, under mismatch |
 | idd | current_ua | mean supply current over 5 periods of a transient, including IREF |
 | noise | pn_10k_dbc_hz | estimate: `.noise` of each comparator at its trip point, referred to jitter through the ramp slope |
 | stab | phase_margin_deg | loop gain of lo_reg at its lightest and heaviest load |
 
-The model, the calibration logic and the drawn core are not built yet; their rows stand in `signoff/pending`.
+The model, the calibration logic and the drawn core are not built yet; their rows stand in `signoff/pending`. The block runs of the design review and their results are in `doc/design_review.rst`, the ports and characteristics in `doc/datasheet.md`, and each design failure met so far, with its cause and fix, in `doc/notes/`.

@@ -1,9 +1,7 @@
-# Ramp current still follows the supply
+# Ramp current followed the supply
 
-core_dc (make review) gives a change of the charge current of 0.28 % at tt, 0.43 % at slow and 0.47 % at fast over 1.08 to 1.32 V, and 0.20 to 0.36 % for the discharge current, against 0.05 % in the budget. This alone is worth about 1.2 %/V of pushing at tt.
+The first core moved its charge current by 0.28 % at tt, 0.43 % at slow and 0.47 % at fast over 1.08 to 1.32 V, and its discharge current by 0.20 to 0.36 %, against 0.05 % in the budget (core_dc, make review). The LO's pushing was 1.24 %/V at tt.
 
-Cause: the array's unit drains still move about 8 mV with vdd, and the PMOS charge source at L = 0.5 µm has an output resistance of only about 2 V divided by its current, so its drain-source voltage moves 4.5 mV more than the diode's. At slow the 0.24 V of headroom at a ramp of 0.84 V holds the source near its knee. A single cascode can't reach 0.017 % a term within that headroom.
+Cause: the array's unit drains, below the sum node, moved about 8 mV with vdd, and the PMOS charge source's drain-source voltage moved 4.5 mV more than the diode's, because the diode's drain (the sum node) followed vdd while the outputs face the ramp, which doesn't. Longer array cascodes and a regulated array cascode gained little. Holding the sum node at vcn (0.45 to 0.72 V over the corners) left the mirror's input and output drains up to 0.2 V apart.
 
-Tried: array cascodes of L = 6 µm (unit drains still moved 5.6 mV); a regulated array cascode (0.23 % and 0.16 % at tt, but the code 15 to 16 step turned negative).
-
-Fix: open. Gain-boosted cascodes on the charge and sum mirror outputs, or a bias that gives the PMOS sources more headroom, come next.
+Fix: a five-transistor amplifier holds the sum node at the level of the mirror's own discharge-side drain, near the ramp's mean, and drives the PMOS gate line in place of the diode connection. Every drain in the mirror then sits at a level referred to ground. The currents now move 0.04 % or less at every corner, and pushing at tt fell to 0.49 %/V.

@@ -1,9 +1,7 @@
-# vloop passes the 2 MHz supply ripple
+# vloop passed the 2 MHz supply ripple
 
-With 20 mV of 2 MHz ripple on vdd, vloop carries 19 to 20 mV of it (reg_line, make review). The latch delay moves about 1.1 ps/mV at tt and 2.2 ps/mV at slow, so this ripple frequency-modulates the LO.
+With 20 mV of 2 MHz ripple on vdd, the first lo_reg let 19 to 20 mV of it through to vloop (reg_line, make review). The latch delay moves about 1.1 ps/mV at tt and 2.2 ps/mV at slow, so this ripple frequency-modulated the LO, and the supply_ripple row read −46 dBc at tt.
 
-Cause: above the regulator's 0.5 MHz loop bandwidth the Miller capacitor ties the pass gate to vloop, and the pass device behaves as a diode from vdd.
+Cause: above the regulator's 0.5 MHz loop bandwidth the Miller capacitor tied the pass gate to vloop, and the pass device behaved as a diode from vdd. A capacitor from the pass gate to vdd alone traded rejection against loop speed one for one (27° of phase margin at light load, a 200 to 360 mV load-step dip, and no start-up with 21.6 pF).
 
-Tried: a 21.6 pF capacitor from the pass gate to vdd (ripple down to 0.23 to 0.35 of vdd's, but start-up failed within 4 µs and a load step dipped 480 mV); a 117 pF load capacitor (half the ripple, but vloop reached only 0.81 V at slow by 4 µs).
-
-Fix: open. Either option needs a start-up or slew aid; the supply_ripple row measures the effect on the LO.
+Fix: the error amplifier drives the pass gate through cascodes, and the compensation capacitor returns vloop into the output-side cascode's source instead of the pass gate. A 1.2 pF capacitor in series with 15 kΩ from the gate to vdd makes the gate follow vdd at high frequency, and the resistor damps the inner loop. vloop now carries 1.4 mV of the 20 mV, the load-step dip is 15 to 19 mV, and the phase margin is 79 to 92° (stab row).
