@@ -33,7 +33,7 @@ The comparator outputs are high when v(inp) > v(inn). In lo_top, lo_comp_low com
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one run of `signoff run signoff/lo.toml`, with the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle ran six fixed mismatch samples at each corner. The same run printed SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
+Every figure below comes from the schematic (no layout is drawn yet), from the run of `signoff run signoff/lo.toml` that `.ci/run` made on a clean clone of this commit's circuits, with the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle ran six fixed mismatch samples at each corner. The same run printed SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from one r
 | phase_noise at 10 kHz (stretch, estimate from .noise) | ≤ −60 dBc/Hz | −67.1 | −68.3 | −65.3 | met |
 | residual, model_agreement, logic and flow rows | | | | | not built |
 
-The whole LO has 199 MOS devices with fingers counted (printed by the trim bench from the netlist it ran), against 200 in the plan. The run took 19 minutes 46 seconds of wall time and 102 CPU-minutes on 8 cores; its longest bench is push (three transients of 3 µs at each corner). The planted fault (one of the four ramp capacitor parts left out) was caught by lo_typical at 12.34 MHz.
+The whole LO has 199 MOS devices with fingers counted (printed by the trim bench from the netlist it ran), against the plan's limit of 200 (184 planned). That CI run took 1283 s (21 minutes) of wall time on 8 cores, and an earlier `signoff run` of the same circuits took 102 CPU-minutes; the longest bench is push (three transients of 3 µs at each corner). The plan's budgets are 200 MOS and 240 CPU-minutes for all of CI. The planted fault (one of the four ramp capacitor parts left out) was caught by lo_typical at 12.34 MHz.
 
 ## Use
 
