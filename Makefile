@@ -4,7 +4,7 @@ CONFIG = signoff/lo.toml
 CORNER ?= tt
 REVIEW = core_dc core_step steer_op ladder_dc comp_delay comp_push reg_line latch_drive
 
-.PHONY: setup run test signoff bench review pending clean
+.PHONY: setup run test bench review clean
 
 setup: build/setup.stamp
 

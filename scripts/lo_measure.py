@@ -133,6 +133,7 @@ def count_mos(netlist_text, top):
     """MOS devices in the expanded hierarchy under subcircuit top (None: the whole deck)."""
     lines = []
     for line in netlist_text.splitlines():
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0]
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:

@@ -136,3 +136,9 @@ def test_mos_count_missing_cell_fails():
 
 def test_mos_command_without_deck_fails(tmp_path):
     assert lo_measure.main(["mos", "--folder", str(tmp_path)]) == 1
+
+
+def test_mos_count_ignores_inline_comments():
+    with open(os.path.join(CASES, "count_netlist.spice")) as handle:
+        text = handle.read()
+    assert lo_measure.count_mos(text, "commented") == 1 + 2
