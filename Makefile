@@ -2,9 +2,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lo.toml
 CORNER ?= tt
-REVIEW = core_dc core_step steer_op ladder_dc comp_delay comp_push reg_line latch_drive
+REVIEW = core_dc core_step steer_op ladder_dc comp_delay comp_push reg_line latch_drive rail_dip
+CROSSING_BENCHES = core_dc steer_op ladder_dc comp_delay comp_push reg_line stab latch_drive osc
+CROSSINGS = slow,fast_hot_low,slow_hot_low,typical_hot_low,fast_cold_high,fast_passives_slow,slow_passives_fast
 
-.PHONY: setup run test bench review clean
+.PHONY: setup run test bench review crossings trim-mismatch clean
 
 setup: build/setup.stamp
 
@@ -32,6 +34,14 @@ review: setup
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+crossings: setup
+	@for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
+	done
+
+trim-mismatch: setup
+	$(SIGNOFF) sim benches/mismatch.toml trim --corner tt,slow,fast --samples 6 --out build/trim_mismatch
 
 clean:
 	rm -rf build

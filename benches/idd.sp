@@ -5,7 +5,7 @@ lo supply current at code 512
 
 .ic v(xtop.ramp)=0.32 v(xtop.q)=0.9 v(xtop.qb)=0
 
-.tran 50p 0.95u
+.tran 200p 0.95u
 .control
 set num_threads=1
 save v(lo) i(vsupply) i(vreference)

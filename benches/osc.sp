@@ -6,7 +6,7 @@ lo frequency at code 512
 * start charging from just above the low threshold
 .ic v(xtop.ramp)=0.32 v(xtop.q)=0.9 v(xtop.qb)=0
 
-.tran 50p 3.8u
+.tran 200p 3.8u
 .control
 set num_threads=1
 save v(lo)

@@ -3,7 +3,7 @@ lo start-up from a 1 us supply ramp
 .include $ROOT/circuits/lo_top.sp
 .include $ROOT/benches/lo_sources.inc
 
-.tran 50p 5u
+.tran 200p 12u
 .control
 set num_threads=1
 save v(lo) v(vdd)

@@ -10,7 +10,7 @@ set num_threads=1
 save v(lo)
 
 * eight periods after three, long enough for 5.5 MHz at code 0
-tran 50p 2.3u
+tran 200p 2.3u
 meas tran edge_first when v(lo)=0.5 rise=4
 meas tran edge_last when v(lo)=0.5 rise=12
 let freq = 8/(edge_last - edge_first)/1e6
@@ -18,7 +18,7 @@ echo "freq_code0_mhz = $&freq"
 
 alterparam code=1023
 reset
-tran 50p 1.3u
+tran 200p 1.3u
 meas tran edge_first when v(lo)=0.5 rise=4
 meas tran edge_last when v(lo)=0.5 rise=12
 let freq = 8/(edge_last - edge_first)/1e6

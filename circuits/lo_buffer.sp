@@ -1,8 +1,17 @@
 .subckt lo_buffer in lo vdd vss
 * rail filter
 xres vdd rail vss rppd w=2u l=46u ; 6 kohm
-* pmos decoupling, since an nmos one leaks about ten times more gate current at 1.32 v and 125 c
-xdec rail vss rail rail sg13_lv_pmos w=100u l=60u ; about 73 pf, rc about 440 ns
+* decoupling, 73 pf in nine parts, rc about 440 ns
+* mim rather than a mos gate, whose 60 um channel put about 1 kohm in series and let the rail dip 67 mv at each lo edge
+xdec1 rail vss cap_cmim w=75u l=72u
+xdec2 rail vss cap_cmim w=75u l=72u
+xdec3 rail vss cap_cmim w=75u l=72u
+xdec4 rail vss cap_cmim w=75u l=72u
+xdec5 rail vss cap_cmim w=75u l=72u
+xdec6 rail vss cap_cmim w=75u l=72u
+xdec7 rail vss cap_cmim w=75u l=72u
+xdec8 rail vss cap_cmim w=75u l=72u
+xdec9 rail vss cap_cmim w=75u l=72u
 * first stage, weak pmos since its gate only reaches 0.9 v
 xp1 a1 in rail rail sg13_lv_pmos w=1u l=0.3u
 xn1 a1 in vss vss sg13_lv_nmos w=1u l=0.13u

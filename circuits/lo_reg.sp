@@ -1,4 +1,4 @@
-.subckt lo_reg vref vbn vloop vdd vss
+.subckt lo_reg vref vbn vloop feedback sense vdd vss
 * reference divider, one unit over nine, 2.5 ua from vref
 xr1 vref ref vss rppd w=1u l=154u
 xr2 ref r2 vss rppd w=1u l=154u
@@ -22,9 +22,7 @@ xf6 f5 f6 vss rppd w=1u l=10u
 xf7 f6 f7 vss rppd w=1u l=10u
 xf8 f7 f8 vss rppd w=1u l=10u
 xf9 f8 vss vss rppd w=1u l=10u
-* sense resistor
-* it lets a bench break the loop at the sense gate; its pole with that gate sits far above the unity gain
-xrs feedback sense vss rppd w=0.5u l=580u ; 300 kohm
+* the divider tap (feedback) and the amplifier gate (sense) are joined in lo_top, so that a bench can break the loop between them
 * error amplifier, compared at 0.7 v
 * the pair compares 7/9 of vloop with the 0.7 v tap, which leaves room for the cascodes at 1.08 v
 * resistor tail, so the regulator starts with vref and does not wait for vbn, which the core's reference charges slowly at slow; vbn is left unconnected
@@ -46,7 +44,11 @@ xcc vloop drain2 cap_cmim w=50u l=50u ; 3.75 pf
 xcg vdd damping cap_cmim w=28u l=28u ; 1.2 pf, sets the local loop gain with xcc
 * the resistor damps the local loop through the cascode near 7 mhz, where the output impedance otherwise peaks to twice that of the decoupling
 xrg damping gate vss rppd w=1u l=60u ; 15 kohm
-* decoupling
-* a capacitor, not a conducting device, so one wide finger; eight 10 um fingers give the same 39 pf
-xdec vloop vss vloop vloop sg13_lv_pmos w=80u l=40u ; about 39 pf
+* decoupling, 39 pf in five parts
+* mim rather than a mos gate, whose 40 um channel put about 1 kohm in series and let vloop dip 28 mv at a turn-around
+xdec1 vloop vss cap_cmim w=72u l=72u
+xdec2 vloop vss cap_cmim w=72u l=72u
+xdec3 vloop vss cap_cmim w=72u l=72u
+xdec4 vloop vss cap_cmim w=72u l=72u
+xdec5 vloop vss cap_cmim w=72u l=72u
 .ends

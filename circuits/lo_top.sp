@@ -5,7 +5,7 @@ xhigh ramp vh r vbn vloop vdd vss lo_comp_high
 xlow vl ramp s vbp vloop vdd vss lo_comp_low
 xbias vbn vcn vbp vdd vss lo_bias
 xlatch s r q qb chg chgb vloop vss lo_latch
-xreg vref vbn vloop vdd vss lo_reg
+xreg vref vbn vloop feedback feedback vdd vss lo_reg
 xbuffer q lo vdd vss lo_buffer
 
 * estimated wire loads

@@ -5,7 +5,7 @@ ibias vdd vbn 10u
 xdiode vbn vbn 0 0 sg13_lv_nmos w=40u l=34u
 vref vrefsrc 0 1.0
 rref vrefsrc vref 100
-xreg vref vbn vloop vdd 0 lo_reg
+xreg vref vbn vloop feedback feedback vdd 0 lo_reg
 * set and reset pulses of a 10 MHz loop, low-going into the comparators' output inverters
 vset sdrv 0 pulse(0.9 0 10n 100p 100p 2n 100n)
 vreset rdrv 0 pulse(0.9 0 60n 100p 100p 2n 100n)

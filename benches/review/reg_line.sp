@@ -5,7 +5,7 @@ ibias vdd vbn 10u
 xdiode vbn vbn 0 0 sg13_lv_nmos w=40u l=34u
 vref vrefsrc 0 1.0
 rref vrefsrc vref 100
-xreg vref vbn vloop vdd 0 lo_reg
+xreg vref vbn vloop feedback feedback vdd 0 lo_reg
 * mean load of the loop stages, stepped on from the bleed alone at 1 us
 iload vloop 0 dc 40u pulse(0 40u 1u 1n 1n 10u 20u)
 * switching peaks to 100 uA, two a period at 10 MHz, from 3 us
@@ -16,7 +16,7 @@ ibiass vdds vbns 10u
 xdiodes vbns vbns 0 0 sg13_lv_nmos w=40u l=34u
 vrefs vrefsrcs 0 dc 0 pwl(0 0 1u 1.0)
 rrefs vrefsrcs vrefs 100
-xregs vrefs vbns vloops vdds 0 lo_reg
+xregs vrefs vbns vloops feedbacks feedbacks vdds 0 lo_reg
 iloads vloops 0 40u
 .control
 set num_threads=1
