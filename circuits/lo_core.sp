@@ -1,4 +1,4 @@
-.subckt lo_core iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd vss
+.subckt lo_core iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd vss sum pgate mirror_drain
 
 * reference diode under a stacked cascode diode; both bias gates follow iref only
 xreference vbn vbn vss vss sg13_lv_nmos w=40u l=34u
@@ -9,17 +9,6 @@ xgate_resistor iref vcn vss rppd w=1u l=4u
 * pmos cascode bias
 xbias_sink vcp vbn vss vss sg13_lv_nmos w=10u l=34u
 xbias_diode vcp vcp vdd vdd sg13_lv_pmos w=2u l=8u  $ long so vcp leaves the pmos mains about 0.15 v at slow
-
-* sum node regulator
-* holds the sum node at the mirror drain, near the ramp mean, by driving the pmos gate line;
-* the array drains and the mirror's input then sit at ground-referred levels like the outputs
-xregulator_tail regulator_tail vbn vss vss sg13_lv_nmos w=20u l=34u  $ about 4 ua
-xregulator_sense regulator_mirror sum regulator_tail vss sg13_lv_nmos w=4u l=2u
-xregulator_reference pgate mirror_drain regulator_tail vss sg13_lv_nmos w=4u l=2u
-xregulator_diode regulator_mirror regulator_mirror vdd vdd sg13_lv_pmos w=4u l=1u
-xregulator_load pgate regulator_mirror vdd vdd sg13_lv_pmos w=4u l=1u
-* miller capacitor across the pmos input stage
-xregulator_miller pgate sum cap_cmim w=14u l=14u  $ about 0.3 pf
 
 * base source
 xbase1 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u  $ about 22 ua each

@@ -35,7 +35,8 @@ rchgb chgb_drive chgb 1k
 * ramp held
 vramp ramp 0 0.55
 
-xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 lo_core
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
+xsum_amp sum mirror_drain pgate vbn vdd 0 lo_sum_amp
 
 * gate loads standing in for the bias users
 xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
@@ -103,41 +104,19 @@ set charge_low = $&now
 alter vsupply dc = $supply
 alter vcode9 dc = $supply
 
-* codes 0, 15, 16 and 1023, charge
-alter vcode9 dc = 0
-op
-let now = i(vramp)
-set code0 = $&now
-alter vcode0 dc = $supply
-alter vcode1 dc = $supply
-alter vcode2 dc = $supply
-alter vcode3 dc = $supply
-op
-let now = i(vramp)
-set code15 = $&now
-alter vcode4 dc = $supply
-op
-let now = i(vramp)
-set code31 = $&now
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = 0
-alter vcode3 dc = 0
-op
-let now = i(vramp)
-set code16 = $&now
-alter vcode0 dc = $supply
-alter vcode1 dc = $supply
-alter vcode2 dc = $supply
-alter vcode3 dc = $supply
-alter vcode5 dc = $supply
-alter vcode6 dc = $supply
-alter vcode7 dc = $supply
-alter vcode8 dc = $supply
-alter vcode9 dc = $supply
-op
-let now = i(vramp)
-set code1023 = $&now
+* charge current at each code of the carry steps
+set codes = ( 0 15 16 255 256 511 512 1023 )
+foreach code $codes
+  let bit = 0
+  while bit < 10
+    let level = $supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+    alter vcode$&bit dc = $&level
+    let bit = bit + 1
+  end
+  op
+  let now = i(vramp)
+  set code$code = $&now
+end
 
 let i_charge_ua = $charge_mid * 1e6
 let i_discharge_ua = $discharge_mid * 1e6
@@ -150,10 +129,15 @@ let discharge_top_pct = 100 * $discharge_top / $discharge_mid
 let i_code0_ua = $code0 * 1e6
 let i_code15_ua = $code15 * 1e6
 let i_code16_ua = $code16 * 1e6
-let i_code512_ua = $charge_mid * 1e6
+let i_code512_ua = $code512 * 1e6
 let i_code1023_ua = $code1023 * 1e6
+let lsb = ($code1023 - $code0) / 1023
 let step_15_16_na = ($code16 - $code15) * 1e9
-let step_coarse_na = ($code31 - $code15) * 1e9
+let step_15_16_lsb = ($code16 - $code15) / lsb
+let step_255_256_lsb = ($code256 - $code255) / lsb
+let step_511_512_lsb = ($code512 - $code511) / lsb
+let i_bit4_na = ($code16 - $code0) * 1e9
+let lsb_na = lsb * 1e9
 let updown_pct = 200 * ($charge_mid - $discharge_mid) / ($charge_mid + $discharge_mid)
 echo "i_charge_ua = $&i_charge_ua"
 echo "i_discharge_ua = $&i_discharge_ua"
@@ -169,7 +153,11 @@ echo "i_code16_ua = $&i_code16_ua"
 echo "i_code512_ua = $&i_code512_ua"
 echo "i_code1023_ua = $&i_code1023_ua"
 echo "step_15_16_na = $&step_15_16_na"
-echo "step_15_31_na = $&step_coarse_na"
+echo "lsb_na = $&lsb_na"
+echo "step_15_16_lsb = $&step_15_16_lsb"
+echo "step_255_256_lsb = $&step_255_256_lsb"
+echo "step_511_512_lsb = $&step_511_512_lsb"
+echo "i_bit4_na = $&i_bit4_na"
 echo "updown_pct = $&updown_pct"
 .endc
 .end

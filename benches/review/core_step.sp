@@ -35,7 +35,8 @@ rchgb chgb_drive chgb 1k
 * ramp held at its mean
 vramp ramp 0 0.55
 
-xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 lo_core
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
+xsum_amp sum mirror_drain pgate vbn vdd 0 lo_sum_amp
 
 * gate loads standing in for the bias users
 xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
@@ -43,14 +44,14 @@ xload_vcn 0 vcn 0 0 sg13_lv_nmos w=10u l=0.5u
 
 .control
 set num_threads=1
-save i(vramp) v(xdut.sum)
+save i(vramp) v(sum)
 tran 2n 30u 0 5n
 let iramp = i(vramp)
 
 * levels before the step and at the end
 meas tran level_before avg iramp from=9.5u to=10u
 meas tran level_final avg iramp from=29.5u to=30u
-meas tran sum_before avg v(xdut.sum) from=9.5u to=10u
+meas tran sum_before avg v(sum) from=9.5u to=10u
 
 * after code 512 returns; 1.6 us is the settling time a calibration window allows
 meas tran level_peak max iramp from=20u to=20.3u

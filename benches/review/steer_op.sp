@@ -35,7 +35,8 @@ rchgb chgb_drive chgb 1k
 * ramp held; the pmos pair is worst on at the bottom and worst off at the top
 vramp ramp 0 0.3
 
-xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 lo_core
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
+xsum_amp sum mirror_drain pgate vbn vdd 0 lo_sum_amp
 
 * gate loads standing in for the bias users
 xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
