@@ -16,7 +16,14 @@ xbase2 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
 xbase3 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
 xbase_cascode sum vcn base_drain vss sg13_lv_nmos w=60u l=2u
 
+* array, one cascode for every bit
+* the switches join all bits at one node, so every on unit sits at the same drain voltage;
+* the unit's current moves about 1 % for 0.1 v of drain
+xarray_cascode sum vcn array vss sg13_lv_nmos w=60u l=2u
+
 * coarse units are 10 um by 84 um; narrow 34 um units lost current per um at slow against the base fingers
+* an off bit dumps its current to vdd, so its units stay saturated and their channel charge does not kick vbn
+
 * bit 9, 32 coarse units
 xunit9_1 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_2 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -50,8 +57,8 @@ xunit9_29 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_30 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_31 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_32 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch9 switch9 code9 unit9 vss sg13_lv_nmos w=16u l=0.13u
-xcascode9 sum vcn switch9 vss sg13_lv_nmos w=32u l=2u
+xswitch9 array code9 unit9 vss sg13_lv_nmos w=16u l=0.13u
+xdump9 unit9 code9 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * bit 8, 16 coarse units
 xunit8_1 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -70,8 +77,8 @@ xunit8_13 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit8_14 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit8_15 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit8_16 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch8 switch8 code8 unit8 vss sg13_lv_nmos w=8u l=0.13u
-xcascode8 sum vcn switch8 vss sg13_lv_nmos w=16u l=2u
+xswitch8 array code8 unit8 vss sg13_lv_nmos w=8u l=0.13u
+xdump8 unit8 code8 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * bit 7, 8 coarse units
 xunit7_1 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -82,53 +89,66 @@ xunit7_5 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit7_6 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit7_7 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit7_8 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch7 switch7 code7 unit7 vss sg13_lv_nmos w=4u l=0.13u
-xcascode7 sum vcn switch7 vss sg13_lv_nmos w=8u l=2u
+xswitch7 array code7 unit7 vss sg13_lv_nmos w=4u l=0.13u
+xdump7 unit7 code7 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * bit 6, 4 coarse units
 xunit6_1 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit6_2 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit6_3 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit6_4 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch6 switch6 code6 unit6 vss sg13_lv_nmos w=2u l=0.13u
-xcascode6 sum vcn switch6 vss sg13_lv_nmos w=4u l=2u
+xswitch6 array code6 unit6 vss sg13_lv_nmos w=2u l=0.13u
+xdump6 unit6 code6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * bit 5, 2 coarse units
 xunit5_1 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit5_2 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch5 switch5 code5 unit5 vss sg13_lv_nmos w=1u l=0.13u
-xcascode5 sum vcn switch5 vss sg13_lv_nmos w=2u l=2u
+xswitch5 array code5 unit5 vss sg13_lv_nmos w=1u l=0.13u
+xdump5 unit5 code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * bit 4, 1 coarse unit
 xunit4_1 unit4 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch4 switch4 code4 unit4 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode4 sum vcn switch4 vss sg13_lv_nmos w=1u l=2u
+xswitch4 array code4 unit4 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump4 unit4 code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * fine diode fed by one coarse unit through a pmos turn-around
-xunit_fine fine_pgate vbn vss vss sg13_lv_nmos w=10u l=84u
-xturn_diode fine_pgate fine_pgate vdd vdd sg13_lv_pmos w=2u l=2u
-xturn_source fine_gate fine_pgate vdd vdd sg13_lv_pmos w=2u l=2u
-xfine_diode fine_gate fine_gate vss vss sg13_lv_nmos w=7.75u l=34u  $ tuned on the kit model so the 15 to 16 step stays positive
+* the feed unit's cascode holds its drain near the array node
+xunit_fine fine_feed vbn vss vss sg13_lv_nmos w=10u l=84u
+xfeed_cascode fine_pgate vcn fine_feed vss sg13_lv_nmos w=2u l=2u
+xturn_diode fine_pgate fine_pgate vdd vdd sg13_lv_pmos w=4u l=8u
+xturn_source fine_gate fine_pgate vdd vdd sg13_lv_pmos w=4u l=8u
 
-* bit 3, 8 fine widths
-xfine3 unit3 fine_gate vss vss sg13_lv_nmos w=4u l=34u
-xswitch3 switch3 code3 unit3 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode3 sum vcn switch3 vss sg13_lv_nmos w=0.5u l=2u
+* fine diode and bits are coarse units, so the fine full scale tracks the unit at every corner;
+* the diode is four units in parallel and the small bits are units in series
+xfine_diode1 fine_gate fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xfine_diode2 fine_gate fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xfine_diode3 fine_gate fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xfine_diode4 fine_gate fine_gate vss vss sg13_lv_nmos w=10u l=84u
 
-* bit 2, 4 fine widths
-xfine2 unit2 fine_gate vss vss sg13_lv_nmos w=2u l=34u
-xswitch2 switch2 code2 unit2 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode2 sum vcn switch2 vss sg13_lv_nmos w=0.3u l=2u
+* bit 3, two units in parallel
+xfine3_1 unit3 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xfine3_2 unit3 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xswitch3 array code3 unit3 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump3 unit3 code3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* bit 1, 2 fine widths
-xfine1 unit1 fine_gate vss vss sg13_lv_nmos w=1u l=34u
-xswitch1 switch1 code1 unit1 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode1 sum vcn switch1 vss sg13_lv_nmos w=0.2u l=2u
+* bit 2, one unit
+xfine2 unit2 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xswitch2 array code2 unit2 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump2 unit2 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* bit 0, 1 fine width
-xfine0 unit0 fine_gate vss vss sg13_lv_nmos w=0.5u l=34u
-xswitch0 switch0 code0 unit0 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode0 sum vcn switch0 vss sg13_lv_nmos w=0.15u l=2u
+* bit 1, two units in series
+xfine1_1 unit1 fine_gate fine1_1 vss sg13_lv_nmos w=10u l=84u
+xfine1_2 fine1_1 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xswitch1 array code1 unit1 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump1 unit1 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* bit 0, four units in series
+xfine0_1 unit0 fine_gate fine0_1 vss sg13_lv_nmos w=10u l=84u
+xfine0_2 fine0_1 fine_gate fine0_2 vss sg13_lv_nmos w=10u l=84u
+xfine0_3 fine0_2 fine_gate fine0_3 vss sg13_lv_nmos w=10u l=84u
+xfine0_4 fine0_3 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xswitch0 array code0 unit0 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump0 unit0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * sum mirror, divides by four, wide-swing cascoded
 * pmos fingers stay at 20 um; wider single fingers show a higher threshold in the kit model

@@ -1,6 +1,6 @@
 .subckt lo_top iref vref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 lo vdd vss
 xcore iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd vss sum pgate mirror_drain lo_core
-xsum_amp sum mirror_drain pgate vbn vdd vss lo_sum_amp
+xsum_amp sum mirror_drain pgate pgate vbn vdd vss lo_sum_amp
 xladder vref vh vl vss lo_ladder
 xhigh ramp vh r vbn vloop vdd vss lo_comp_high
 xlow vl ramp s vbp vloop vdd vss lo_comp_low

@@ -71,6 +71,49 @@ def duty_cycle(time, value, periods):
     return 100.0 * high / (end - start)
 
 
+def rising_edges(time, value):
+    """Rising mid-level crossings of a square wave; fails on a wave that does not swing."""
+    if np.max(value) - np.min(value) < 0.1:
+        raise MeasureError("the wave does not swing")
+    return crossings(time, value, mid_level(value), "rise")
+
+
+def code_settling(edges, steps, wait, tolerance_pct, average=4, final_span=1e-6):
+    """Frequency error at wait after each step and the time it takes to stay within tolerance_pct.
+
+    The frequency is counted over `average` periods. Each step's final value
+    is the mean frequency over the last final_span before the next step, or
+    before the last edge for the last one. Returns a list of (error_pct,
+    settle_s, final_hz), one for each step.
+    """
+    edges = np.asarray(edges)
+    results = []
+    for number, start in enumerate(steps):
+        end = steps[number + 1] if number + 1 < len(steps) else edges[-1]
+        if end - start < wait + final_span:
+            raise MeasureError(f"step at {start:.3g} s: {end - start:.3g} s to the next event, "
+                               f"{wait + final_span:.3g} s needed")
+        last = edges[(edges >= end - final_span) & (edges <= end)]
+        if len(last) < average + 1:
+            raise MeasureError(f"step at {start:.3g} s: only {len(last)} edges in the final span")
+        final = (len(last) - 1) / (last[-1] - last[0])
+        after = np.nonzero(edges >= start)[0]
+        windows = [k for k in after if k + average < len(edges) and edges[k + average] <= end]
+        if not windows:
+            raise MeasureError(f"step at {start:.3g} s: no edges after the step")
+        window_start = edges[windows]
+        window_end = edges[np.array(windows) + average]
+        frequency = average / (window_end - window_start)
+        error = 100.0 * (frequency - final) / final
+        at_wait = np.nonzero(window_start >= start + wait)[0]
+        if len(at_wait) == 0:
+            raise MeasureError(f"step at {start:.3g} s: no window starts {wait:.3g} s after it")
+        outside = np.nonzero((np.abs(error) > tolerance_pct) & (window_start < end - final_span))[0]
+        settled = window_end[outside[-1] + 1] if len(outside) else window_end[0]
+        results.append((float(error[at_wait[0]]), float(settled - start), float(final)))
+    return results
+
+
 def blackman_harris(count):
     n = np.arange(count)
     phase = 2 * np.pi * n / (count - 1)
@@ -205,13 +248,17 @@ def ngspice_text(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("measure", choices=["duty", "spur", "mos"])
+    parser.add_argument("measure", choices=["duty", "spur", "mos", "settle"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--wave", default="lo.txt")
     parser.add_argument("--periods", type=int, default=5)
     parser.add_argument("--start", type=float, default=0.5e-6, help="seconds; duty and spur ignore what comes before")
     parser.add_argument("--stop", type=float, default=4.5e-6)
     parser.add_argument("--top", default="lo_top")
+    parser.add_argument("--steps", default="", help="settle: times of the code steps in seconds, with commas")
+    parser.add_argument("--names", default="", help="settle: a name for each step, with commas")
+    parser.add_argument("--wait", type=float, default=4e-6, help="settle: seconds after each step")
+    parser.add_argument("--tolerance", type=float, default=0.02, help="settle: percent")
     args = parser.parse_args(argv)
     try:
         if args.measure == "duty":
@@ -225,6 +272,22 @@ def main(argv=None):
             print(f"carrier_mhz = {carrier / 1e6:.4f}")
             print(f"spur_mhz = {where / 1e6:.4f}")
             print(f"spur_dbc = {level:.2f}")
+        elif args.measure == "settle":
+            try:
+                steps = [float(field) for field in args.steps.split(",")]
+            except ValueError:
+                raise MeasureError(f"unreadable steps: {args.steps!r}")
+            names = args.names.split(",")
+            if len(names) != len(steps) or not all(names):
+                raise MeasureError(f"{len(steps)} steps need as many names, got {args.names!r}")
+            time, value = load_wave(os.path.join(args.folder, args.wave))
+            results = code_settling(rising_edges(time, value), steps, args.wait, args.tolerance)
+            for name, (error, settled, final) in zip(names, results):
+                print(f"{name}_final_mhz = {final / 1e6:.5f}")
+                print(f"{name}_error_pct = {error:.5f}")
+                print(f"{name}_settle_us = {settled * 1e6:.3f}")
+            worst = max(abs(error) for error, _, _ in results)
+            print(f"error_pct = {worst:.5f}")
         else:
             print(f"mos_count = {count_mos(ngspice_text(args.folder), args.top)}")
     except MeasureError as error:

@@ -142,3 +142,63 @@ def test_mos_count_ignores_inline_comments():
     with open(os.path.join(CASES, "count_netlist.spice")) as handle:
         text = handle.read()
     assert lo_measure.count_mos(text, "commented") == 1 + 2
+
+
+# code settling
+
+def settling_square(f_before, f_after, step, tau, stop, dt=0.5e-9):
+    """Smooth wave whose frequency moves from f_before to f_after at step with time constant tau."""
+    time = np.arange(0, stop, dt)
+    later = np.clip(time - step, 0, None)
+    frequency = np.where(time < step, f_before, f_after - (f_after - f_before) * np.exp(-later / tau))
+    phase = np.cumsum(frequency) * dt
+    return time, 0.575 + 0.575 * np.sin(2 * np.pi * phase)
+
+
+@pytest.mark.parametrize("f_after", [9.8e6, 9.4e6])
+def test_settling_known_exponential(f_after):
+    f_before, step, tau = 9.6e6, 1e-6, 0.8e-6
+    time, value = settling_square(f_before, f_after, step, tau, 8e-6)
+    edges = lo_measure.rising_edges(time, value)
+    [(error, settled, final)] = lo_measure.code_settling(edges, [step], 2e-6, 0.02)
+    span = 4 / f_after
+    expected = -100 * (f_after - f_before) / f_after * np.exp(-2e-6 / tau) * tau / span * (1 - np.exp(-span / tau))
+    assert final == pytest.approx(f_after, rel=2e-5)
+    assert error == pytest.approx(expected, rel=0.2)
+    assert np.sign(error) == np.sign(f_before - f_after)
+    reach = tau * np.log(100 * abs(f_after - f_before) / f_after / 0.02)
+    assert settled == pytest.approx(reach, abs=0.3e-6)
+
+
+def test_settling_two_steps_in_order():
+    time, value = settling_square(9.6e6, 9.7e6, 1e-6, 0.3e-6, 12e-6)
+    edges = lo_measure.rising_edges(time, value)
+    up, down = lo_measure.code_settling(edges, [1e-6, 6e-6], 2e-6, 0.02)
+    assert up[2] == pytest.approx(9.7e6, rel=1e-4)
+    assert down[2] == pytest.approx(9.7e6, rel=1e-4)
+    assert abs(down[0]) < 0.005
+
+
+def test_settling_short_wave_fails():
+    time, value = settling_square(9.6e6, 9.7e6, 1e-6, 0.3e-6, 3e-6)
+    edges = lo_measure.rising_edges(time, value)
+    with pytest.raises(lo_measure.MeasureError, match="needed"):
+        lo_measure.code_settling(edges, [1e-6], 4e-6, 0.02)
+
+
+def test_settling_flat_wave_fails():
+    time = np.linspace(0, 8e-6, 1000)
+    with pytest.raises(lo_measure.MeasureError, match="swing"):
+        lo_measure.rising_edges(time, np.full_like(time, 0.6))
+
+
+def test_settle_missing_names_fails(tmp_path):
+    time, value = settling_square(9.6e6, 9.7e6, 1e-6, 0.3e-6, 8e-6)
+    write_wave(tmp_path / "lo.txt", time[::4], value[::4])
+    assert lo_measure.main(["settle", "--folder", str(tmp_path), "--steps", "1e-6"]) == 1
+    assert lo_measure.main(["settle", "--folder", str(tmp_path), "--steps", "1e-6",
+                            "--names", "up", "--wait", "2e-6"]) == 0
+
+
+def test_settle_garbled_steps_fails():
+    assert lo_measure.main(["settle", "--folder", CASES, "--steps", "one", "--names", "up"]) == 1

@@ -36,7 +36,7 @@ rchgb chgb_drive chgb 1k
 vramp ramp 0 0.55
 
 xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
-xsum_amp sum mirror_drain pgate vbn vdd 0 lo_sum_amp
+xsum_amp sum mirror_drain pgate pgate vbn vdd 0 lo_sum_amp
 
 * gate loads standing in for the bias users
 xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
@@ -116,6 +116,8 @@ foreach code $codes
   op
   let now = i(vramp)
   set code$code = $&now
+  let now = @n.xdut.xarray_cascode.nsg13_lv_nmos[ids]
+  set array$code = $&now
 end
 
 let i_charge_ua = $charge_mid * 1e6
@@ -137,6 +139,8 @@ let step_15_16_lsb = ($code16 - $code15) / lsb
 let step_255_256_lsb = ($code256 - $code255) / lsb
 let step_511_512_lsb = ($code512 - $code511) / lsb
 let i_bit4_na = ($code16 - $code0) * 1e9
+let i_bit4_lsb = ($code16 - $code0) / lsb
+let i_bit4_array_na = ($array16 - $array0) * 1e9
 let lsb_na = lsb * 1e9
 let updown_pct = 200 * ($charge_mid - $discharge_mid) / ($charge_mid + $discharge_mid)
 echo "i_charge_ua = $&i_charge_ua"
@@ -158,6 +162,8 @@ echo "step_15_16_lsb = $&step_15_16_lsb"
 echo "step_255_256_lsb = $&step_255_256_lsb"
 echo "step_511_512_lsb = $&step_511_512_lsb"
 echo "i_bit4_na = $&i_bit4_na"
+echo "i_bit4_lsb = $&i_bit4_lsb"
+echo "i_bit4_array_na = $&i_bit4_array_na"
 echo "updown_pct = $&updown_pct"
 .endc
 .end

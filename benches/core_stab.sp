@@ -1,0 +1,113 @@
+lo_core sum-node loop gain at codes 0 and 1023
+
+* supply and reference
+vsupply vdd 0 {vdd}
+ireference vdd iref 10u
+cref iref 0 1p
+
+* code inputs at vdd levels through 1 kohm, all high or all low
+vcode code_drive 0 0
+rcode0 code_drive code0 1k
+rcode1 code_drive code1 1k
+rcode2 code_drive code2 1k
+rcode3 code_drive code3 1k
+rcode4 code_drive code4 1k
+rcode5 code_drive code5 1k
+rcode6 code_drive code6 1k
+rcode7 code_drive code7 1k
+rcode8 code_drive code8 1k
+rcode9 code_drive code9 1k
+
+* steering held on charge at vloop levels through 1 kohm
+vchg chg_drive 0 0.9
+vchgb chgb_drive 0 0
+rchg chg_drive chg 1k
+rchgb chgb_drive chgb 1k
+
+* ramp held at its mean
+vramp ramp 0 0.55
+
+* loop broken between the amplifier output and the pgate line
+xcore iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
+xsum_amp sum mirror_drain drive pgate vbn vdd 0 lo_sum_amp
+vbreak drive pgate dc 0 ac 0
+ibreak 0 pgate dc 0 ac 0
+
+* bias users of vbn and vcn (two comparator tails and lo_bias) and the wire loads of lo_top
+xload_vbn1 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
+xload_vbn2 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
+xload_vbn3 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
+xload_vcn 0 vcn 0 0 sg13_lv_nmos w=10u l=1u
+cwire_vbn vbn 0 50f
+cwire_vcn vcn 0 30f
+
+.control
+set num_threads=1
+save v(pgate) v(drive) i(vbreak) v(vdd)
+op
+let now = v(vdd)
+set supply = $&now
+
+* code 0, voltage injection then current injection
+alter vcode dc = 0
+alter vbreak ac = 1
+alter ibreak ac = 0
+ac dec 40 1k 10g
+alter vbreak ac = 0
+alter ibreak ac = 1
+ac dec 40 1k 10g
+let tv = -ac1.v(drive)/ac1.v(pgate)
+let ti = -i(vbreak)/(i(vbreak) + 1)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let mag = db(tloop)
+let ph = 180*cph(tloop)/pi
+let unity = -1
+meas ac unity when mag=0 fall=1
+if unity > 0
+  meas ac phase find ph at=unity
+  let margin = 180 + phase
+  let unity_mhz = unity/1e6
+  set margin_0 = $&margin
+  echo "phase_margin_code_0_deg = $&margin"
+  echo "unity_gain_code_0_mhz = $&unity_mhz"
+else
+  set missing = yes
+end
+
+* code 1023, voltage injection then current injection
+alter vcode dc = $supply
+alter vbreak ac = 1
+alter ibreak ac = 0
+ac dec 40 1k 10g
+alter vbreak ac = 0
+alter ibreak ac = 1
+ac dec 40 1k 10g
+let tv = -ac3.v(drive)/ac3.v(pgate)
+let ti = -i(vbreak)/(i(vbreak) + 1)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let mag = db(tloop)
+let ph = 180*cph(tloop)/pi
+let unity = -1
+meas ac unity when mag=0 fall=1
+if unity > 0
+  meas ac phase find ph at=unity
+  let margin = 180 + phase
+  let unity_mhz = unity/1e6
+  set margin_1023 = $&margin
+  echo "phase_margin_code_1023_deg = $&margin"
+  echo "unity_gain_code_1023_mhz = $&unity_mhz"
+else
+  set missing = yes
+end
+
+* the row takes the worse code, and nothing when either has no crossing
+if $?missing = 0
+  let worst = $margin_0
+  let other = $margin_1023
+  if other < worst
+    let worst = other
+  end
+  echo "phase_margin_deg = $&worst"
+end
+.endc
+.end

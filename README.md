@@ -21,7 +21,7 @@ Each analog block is one hand-written SPICE subcircuit in `circuits/`. `lo_top` 
 | Cell | Contents | Ports |
 |---|---|---|
 | lo_core | cascoded reference diode, base source, 10-bit array with one cascode and one switch a bit, fine bits through a PMOS turn-around, 4:1 PMOS sum mirror, steered charge and discharge sources, 2 pF cap_cmim in four parts | iref, code0..code9, chg, chgb, ramp, vbn, vcn, vdd, vss, sum, pgate, mirror_drain |
-| lo_sum_amp | five-transistor amplifier with a Miller capacitor that holds lo_core's sum node at the mirror drain by driving the PMOS gate line | sum, mirror_drain, pgate, vbn, vdd, vss |
+| lo_sum_amp | five-transistor amplifier with a Miller capacitor that holds lo_core's sum node at the mirror drain by driving the PMOS gate line | sum, mirror_drain, drive, pgate, vbn, vdd, vss |
 | lo_ladder | rppd ladder on VREF with a cap_cmim on each tap | vref, vh, vl, vss |
 | lo_comp_high | NMOS pair, cross-coupled PMOS load, output stage on vdd, two inverters on vloop | inp, inn, out, vbn, vloop, vdd, vss |
 | lo_comp_low | PMOS pair in weak inversion, cross-coupled NMOS load, output stage and two inverters on vloop | inp, inn, out, vbp, vloop, vdd, vss |
