@@ -16,13 +16,14 @@ xbase2 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
 xbase3 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
 xbase_cascode sum vcn base_drain vss sg13_lv_nmos w=60u l=2u
 
-* array, one cascode for every bit
+* array cascode, shared by every bit
 * the switches join all bits at one node, so every on unit sits at the same drain voltage;
 * the unit's current moves about 1 % for 0.1 v of drain
 xarray_cascode sum vcn array vss sg13_lv_nmos w=60u l=2u
 
 * coarse units are 10 um by 84 um; narrow 34 um units lost current per um at slow against the base fingers
-* an off bit dumps its current to vdd, so its units stay saturated and their channel charge does not kick vbn
+* an off bit dumps its current to vdd, so its units stay saturated and their channel charge does not kick vbn;
+* the code line couples into vbn through a capacitor the charge that the unit drains' overlap takes out of it when the bit turns on
 
 * bit 9, 32 coarse units
 xunit9_1 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -59,6 +60,7 @@ xunit9_31 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_32 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch9 array code9 unit9 vss sg13_lv_nmos w=16u l=0.13u
 xdump9 unit9 code9 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xcancel9 code9 vbn cap_cmim w=9.3u l=9.3u
 
 * bit 8, 16 coarse units
 xunit8_1 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -79,6 +81,7 @@ xunit8_15 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit8_16 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch8 array code8 unit8 vss sg13_lv_nmos w=8u l=0.13u
 xdump8 unit8 code8 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xcancel8 code8 vbn cap_cmim w=6.58u l=6.58u
 
 * bit 7, 8 coarse units
 xunit7_1 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -91,6 +94,7 @@ xunit7_7 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit7_8 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch7 array code7 unit7 vss sg13_lv_nmos w=4u l=0.13u
 xdump7 unit7 code7 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcancel7 code7 vbn cap_cmim w=4.65u l=4.65u
 
 * bit 6, 4 coarse units
 xunit6_1 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -99,17 +103,20 @@ xunit6_3 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit6_4 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch6 array code6 unit6 vss sg13_lv_nmos w=2u l=0.13u
 xdump6 unit6 code6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xcancel6 code6 vbn cap_cmim w=3.28u l=3.28u
 
 * bit 5, 2 coarse units
 xunit5_1 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit5_2 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch5 array code5 unit5 vss sg13_lv_nmos w=1u l=0.13u
 xdump5 unit5 code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcancel5 code5 vbn cap_cmim w=2.32u l=2.32u
 
 * bit 4, 1 coarse unit
 xunit4_1 unit4 vbn vss vss sg13_lv_nmos w=10u l=84u
 xswitch4 array code4 unit4 vss sg13_lv_nmos w=0.5u l=0.13u
 xdump4 unit4 code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcancel4 code4 vbn cap_cmim w=1.64u l=1.64u
 
 * fine diode fed by one coarse unit through a pmos turn-around
 * the feed unit's cascode holds its drain near the array node

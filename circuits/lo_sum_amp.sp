@@ -9,5 +9,5 @@ xload drive mirror vdd vdd sg13_lv_pmos w=4u l=1u
 
 * miller capacitor across the pmos input stage
 * drive and pgate are one net in lo_top; the loop-gain bench breaks it between them, where every loop through the amplifier passes
-xmiller pgate sum cap_cmim w=26u l=26u
+xmiller pgate sum cap_cmim w=26u l=26u  $ about 1 pf, for margin at fast and code 0
 .ends

@@ -1,13 +1,16 @@
 lo_core ramp current after a supply ramp and after the major carry
 
-* supply ramps up in 1 us with code 511, then 512 at step_up and 511 again at step_down
-.param step_up=120u step_down=135u stop=150u edge=0.2n
+* supply ramps up in 1 us with code 511, then 512 at step_up and 511 again at step_down;
+* then code 0, and bit 9 alone as the first trial of the search, at trial_up and back at trial_down
+.param step_up=120u step_down=135u code_zero=150u trial_up=165u trial_down=180u edge=0.2n
 vsupply vdd 0 pwl(0 0 1u {vdd})
 ireference vdd iref 10u
 
 * code inputs at vdd levels through 1 kohm
-vlow drive_low 0 pwl(0 0 1u {vdd} {step_up} {vdd} {step_up + edge} 0 {step_down} 0 {step_down + edge} {vdd})
-vhigh drive_high 0 pwl(0 0 {step_up} 0 {step_up + edge} {vdd} {step_down} {vdd} {step_down + edge} 0)
+vlow drive_low 0 pwl(0 0 1u {vdd} {step_up} {vdd} {step_up + edge} 0 {step_down} 0 {step_down + edge} {vdd}
++ {code_zero} {vdd} {code_zero + edge} 0)
+vhigh drive_high 0 pwl(0 0 {step_up} 0 {step_up + edge} {vdd} {step_down} {vdd} {step_down + edge} 0
++ {trial_up} 0 {trial_up + edge} {vdd} {trial_down} {vdd} {trial_down + edge} 0)
 rcode0 drive_low code0 1k
 rcode1 drive_low code1 1k
 rcode2 drive_low code2 1k
@@ -40,46 +43,53 @@ xload_vcn 0 vcn 0 0 sg13_lv_nmos w=10u l=0.5u
 .control
 set num_threads=1
 save i(vramp) v(sum)
-tran 5n 150u 0 10n
+tran 5n 195u 0 10n
 let iramp = i(vramp)
+let powerup = 1u
 let step_up = 120u
 let step_down = 135u
-let stop = 150u
-let up_before = step_up - 0.5u
-let down_before = step_down - 0.5u
-let stop_before = stop - 0.5u
-let up_late = step_up + 4u
-let down_late = step_down + 4u
+let code_zero = 150u
+let trial_up = 165u
+let trial_down = 180u
+let stop = 195u
 
-* settled levels of code 511 and 512
-meas tran level_low avg iramp from=$&up_before to=$&step_up
-meas tran level_high avg iramp from=$&down_before to=$&step_down
-meas tran level_end avg iramp from=$&stop_before to=$&stop
-meas tran sum_settled avg v(sum) from=$&up_before to=$&step_up
-
-* error against the settled level and the last time it leaves 0.02 %
-let error_low = 100 * abs(iramp - level_low) / level_low
-let error_high = 100 * abs(iramp - level_high) / level_high
-let error_end = 100 * abs(iramp - level_end) / level_end
-meas tran powerup_last when error_low=0.02 cross=last from=1u to=$&step_up
-meas tran up_last when error_high=0.02 cross=last from=$&step_up to=$&step_down
-meas tran down_last when error_end=0.02 cross=last from=$&step_down to=$&stop
-meas tran up_level find iramp at=$&up_late
-meas tran down_level find iramp at=$&down_late
-
-let powerup_settle_us = powerup_last * 1e6
-let up_settle_us = (up_last - step_up) * 1e6
-let down_settle_us = (down_last - step_down) * 1e6
-let up_error_pct = 100 * (up_level - level_high) / level_high
-let down_error_pct = 100 * (down_level - level_end) / level_end
-let end_drift_pct = 100 * (level_end - level_low) / level_low
-let sum_mv = sum_settled * 1e3
-echo "powerup_settle_us = $&powerup_settle_us"
-echo "up_settle_us = $&up_settle_us"
-echo "down_settle_us = $&down_settle_us"
-echo "up_error_pct = $&up_error_pct"
-echo "down_error_pct = $&down_error_pct"
-echo "end_drift_pct = $&end_drift_pct"
-echo "sum_mv = $&sum_mv"
+* settled level before each event, the error against it and the last time it leaves 0.02 %
+foreach step powerup step_up step_down trial_up trial_down
+  if $step = powerup
+    let start = powerup
+    let next = step_up
+  end
+  if $step = step_up
+    let start = step_up
+    let next = step_down
+  end
+  if $step = step_down
+    let start = step_down
+    let next = code_zero
+  end
+  if $step = trial_up
+    let start = trial_up
+    let next = trial_down
+  end
+  if $step = trial_down
+    let start = trial_down
+    let next = stop
+  end
+  let before = next - 0.5u
+  let late = start + 4u
+  meas tran level avg iramp from=$&before to=$&next
+  let error = 100 * abs(iramp - level) / level
+  let last = 0
+  meas tran last when error=0.02 cross=last from=$&start to=$&next
+  meas tran level_late find iramp at=$&late
+  let late_pct = 100 * (level_late - level) / level
+  if last > start
+    let settle_us = (last - start) * 1e6
+    echo "{$step}_settle_us = $&settle_us"
+  end
+  if $step <> powerup
+    echo "{$step}_error_pct = $&late_pct"
+  end
+end
 .endc
 .end

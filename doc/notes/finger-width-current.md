@@ -4,4 +4,4 @@ Mirrored from vbn at L = 34 µm, an sg13_lv_nmos finger carries a current per µ
 
 Cause: the narrow-width and length dependence of the SG13G2 lv model's threshold.
 
-Fix: the comparator tails and lo_bias use whole 40 µm by 34 µm copies of the reference, and the coarse units are 10 µm by 84 µm, whose current per µm stays within −1.6 and +3.4 % of tt, so the full scale is 0.77 to 0.89 of the base over the corners. The fine bits still use narrower fingers, so the code 15 to 16 step is 1 to 4.5 LSB (open).
+Fix: the comparator tails and lo_bias use whole 40 µm by 34 µm copies of the reference, and the coarse units are 10 µm by 84 µm, whose current per µm stays within −1.6 and +3.4 % of tt, so the full scale is 0.77 to 0.89 of the base over the corners. The fine bits are now coarse units as well (see the note on carry steps).
