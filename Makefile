@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lo.toml
 CORNER ?= tt
-REVIEW = core_dc core_step steer_op ladder_dc comp_delay comp_push reg_line latch_drive
+REVIEW = core_dc core_step code_settle sum_amp_start steer_op ladder_dc comp_delay comp_push reg_line latch_drive
 
 .PHONY: setup run test bench review clean
 

@@ -20,7 +20,7 @@ Each analog block is one hand-written SPICE subcircuit in `circuits/`. `lo_top` 
 
 | Cell | Contents | Ports |
 |---|---|---|
-| lo_core | cascoded reference diode, base source, 10-bit array with one cascode and one switch a bit, fine bits through a PMOS turn-around, 4:1 PMOS sum mirror, steered charge and discharge sources, 2 pF cap_cmim in four parts | iref, code0..code9, chg, chgb, ramp, vbn, vcn, vdd, vss, sum, pgate, mirror_drain |
+| lo_core | cascoded reference diode, base source, 10-bit array of coarse units with one switch and one dump a bit behind one shared cascode, fine bits of coarse units through a PMOS turn-around, 4:1 PMOS sum mirror, steered charge and discharge sources, 2 pF cap_cmim in four parts | iref, code0..code9, chg, chgb, ramp, vbn, vcn, vdd, vss, sum, pgate, mirror_drain |
 | lo_sum_amp | five-transistor amplifier with a Miller capacitor that holds lo_core's sum node at the mirror drain by driving the PMOS gate line | sum, mirror_drain, drive, pgate, vbn, vdd, vss |
 | lo_ladder | rppd ladder on VREF with a cap_cmim on each tap | vref, vh, vl, vss |
 | lo_comp_high | NMOS pair, cross-coupled PMOS load, output stage on vdd, two inverters on vloop | inp, inn, out, vbn, vloop, vdd, vss |
@@ -81,5 +81,6 @@ The benches are plain ngspice decks on lo_top in `benches/`. The supply comes th
 | idd | current_ua | mean supply current over 5 periods of a transient, including IREF |
 | noise | pn_10k_dbc_hz | estimate: `.noise` of each comparator at its trip point, referred to jitter through the ramp slope |
 | stab | phase_margin_deg | loop gain of lo_reg at its lightest and heaviest load |
+| core_stab | phase_margin_deg | loop gain of the sum-node loop (lo_sum_amp and lo_core) at codes 0 and 1023, broken between the amplifier output and the PMOS gate line, from a voltage and a current injection |
 
 The model, the calibration logic and the drawn core are not built yet; their rows stand in `signoff/pending`. The block runs of the design review and their results are in `doc/design_review.rst`, the ports and characteristics in `doc/datasheet.md`, and each design failure met so far, with its cause and fix, in `doc/notes/`.
