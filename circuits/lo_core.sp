@@ -7,8 +7,10 @@ xreference_cascode iref vcn vbn vss sg13_lv_nmos w=20u l=0.5u
 xgate_resistor iref vcn vss rppd w=1u l=4u
 
 * pmos cascode bias
-xbias_sink vcp vbn vss vss sg13_lv_nmos w=10u l=34u
-xbias_diode vcp vcp vdd vdd sg13_lv_pmos w=2u l=8u  $ long so vcp leaves the pmos mains about 0.15 v at slow
+* the diode has the cascodes' length and about 30 times their current density, so the pmos
+* sources sit near 0.1 to 0.15 v at every corner and the cascodes keep the rest of the headroom
+xbias_sink vcp vbn vss vss sg13_lv_nmos w=40u l=34u
+xbias_diode vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.3u
 
 * sum node regulator
 * holds the sum node at the mirror drain, near the ramp mean, by driving the pmos gate line;
@@ -146,13 +148,14 @@ xcascode0 sum vcn switch0 vss sg13_lv_nmos w=0.15u l=2u
 xsum_source sum_mid pgate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4
 xsum_cascode sum vcp sum_mid vdd sg13_lv_pmos w=80u l=0.3u ng=4
 xcharge_source charge_mid pgate vdd vdd sg13_lv_pmos w=20u l=0.5u
-xcharge_cascode charge_top vcp charge_mid vdd sg13_lv_pmos w=20u l=0.3u
+xcharge_cascode ramp vcp charge_mid vdd sg13_lv_pmos w=20u l=0.3u
 xmirror_source mirror_mid pgate vdd vdd sg13_lv_pmos w=20u l=0.5u
 xmirror_cascode mirror_drain vcp mirror_mid vdd sg13_lv_pmos w=20u l=0.3u
 
-* charge steering, dump to vss
-xsteer_charge ramp chgb charge_top charge_top sg13_lv_pmos w=4u l=0.13u
-xsteer_charge_dump vss chg charge_top charge_top sg13_lv_pmos w=4u l=0.13u
+* charge steering
+* there is no charge switch. The charge source feeds the ramp all the time and the discharge side sinks
+* twice its current, so the charge source and cascode keep the whole headroom at the ramp top, and a droop
+* of the charge current there lengthens the rise as much as it shortens the fall.
 
 * discharge diode, wide-swing cascoded
 * the mirror current through two resistors sets the mirror drain near the ramp mean
@@ -163,11 +166,13 @@ xdischarge_diode discharge_mid discharge_gate vss vss sg13_lv_nmos w=20u l=4u  $
 xdischarge_diode_cascode discharge_gate discharge_bias discharge_mid vss sg13_lv_nmos w=20u l=0.5u
 
 * discharge source and steering
-xdischarge_source steer_common discharge_gate vss vss sg13_lv_nmos w=20u l=4u
-xsteer_discharge discharge_ramp chgb steer_common vss sg13_lv_nmos w=4u l=0.13u
-xsteer_discharge_dump discharge_dump chg steer_common vss sg13_lv_nmos w=4u l=0.13u
-xdischarge_cascode ramp discharge_bias discharge_ramp vss sg13_lv_nmos w=20u l=0.5u
-xdischarge_cascode_dump vdd discharge_bias discharge_dump vss sg13_lv_nmos w=20u l=0.5u
+* two copies of the diode, so twice the charge current
+xdischarge_source1 steer_common discharge_gate vss vss sg13_lv_nmos w=20u l=4u
+xdischarge_source2 steer_common discharge_gate vss vss sg13_lv_nmos w=20u l=4u
+xsteer_discharge discharge_ramp chgb steer_common vss sg13_lv_nmos w=8u l=0.13u
+xsteer_discharge_dump discharge_dump chg steer_common vss sg13_lv_nmos w=8u l=0.13u
+xdischarge_cascode ramp discharge_bias discharge_ramp vss sg13_lv_nmos w=40u l=0.5u ng=2
+xdischarge_cascode_dump vdd discharge_bias discharge_dump vss sg13_lv_nmos w=40u l=0.5u ng=2
 
 * ramp capacitor in four equal parts
 xramp_cap1 ramp vss cap_cmim w=18.26u l=18.26u

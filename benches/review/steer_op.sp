@@ -32,7 +32,7 @@ vchgb chgb_drive 0 0
 rchg chg_drive chg 1k
 rchgb chgb_drive chgb 1k
 
-* ramp held; the pmos pair is worst on at the bottom and worst off at the top
+* ramp held at either end of its swing, overshoot included
 vramp ramp 0 0.3
 
 xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 lo_core
@@ -43,26 +43,62 @@ xload_vcn 0 vcn 0 0 sg13_lv_nmos w=10u l=0.5u
 
 .control
 set num_threads=1
-save v(ramp)
+save v(ramp) i(vramp)
 
-* charging, ramp at the bottom
+* discharging, ramp at the bottom
+alter vchg dc = 0
+alter vchgb dc = 0.9
+alter vramp dc = 0.27
 op
-let now = @n.xdut.xsteer_charge.nsg13_lv_pmos[vgt]
-set p_on = $&now
-let now = @n.xdut.xsteer_discharge_dump.nsg13_lv_nmos[vgt]
-set n_on = $&now
 let now = @n.xdut.xsteer_discharge.nsg13_lv_nmos[vgt]
+set n_on = $&now
+let now = @n.xdut.xsteer_discharge_dump.nsg13_lv_nmos[vgt]
 set n_off = $&now
-
-* charging, ramp at the top with overshoot
-alter vramp dc = 0.84
+let now = @n.xdut.xdischarge_source1.nsg13_lv_nmos[vds]
+set discharge_source_vds = $&now
+let now = @n.xdut.xsteer_discharge.nsg13_lv_nmos[vds]
+set discharge_switch_vds = $&now
+let now = @n.xdut.xdischarge_cascode.nsg13_lv_nmos[vds]
+set discharge_cascode_vds = $&now
+let now = @n.xdut.xdischarge_cascode.nsg13_lv_nmos[gm] / @n.xdut.xdischarge_cascode.nsg13_lv_nmos[gds]
+set discharge_cascode_gain = $&now
+let now = -i(vramp)
+set discharge_bottom = $&now
+alter vramp dc = 0.55
 op
-let now = @n.xdut.xsteer_charge_dump.nsg13_lv_pmos[vgt]
-set p_off = $&now
+let now = -i(vramp)
+set discharge_middle = $&now
 
-echo "steer_p_on_vov = $p_on"
-echo "steer_p_off_vov = $p_off"
+* charging, ramp at the top
+alter vchg dc = 0.9
+alter vchgb dc = 0
+alter vramp dc = 0.81
+op
+let now = @n.xdut.xcharge_source.nsg13_lv_pmos[vds]
+set charge_source_vds = $&now
+let now = @n.xdut.xcharge_cascode.nsg13_lv_pmos[vds]
+set charge_cascode_vds = $&now
+let now = @n.xdut.xcharge_cascode.nsg13_lv_pmos[gm] / @n.xdut.xcharge_cascode.nsg13_lv_pmos[gds]
+set charge_cascode_gain = $&now
+let now = i(vramp)
+set charge_top = $&now
+alter vramp dc = 0.55
+op
+let now = i(vramp)
+set charge_middle = $&now
+
+let discharge_bottom_pct = 100 * $discharge_bottom / $discharge_middle
+let charge_top_pct = 100 * $charge_top / $charge_middle
 echo "steer_n_on_vov = $n_on"
 echo "steer_n_off_vov = $n_off"
+echo "discharge_source_vds_v = $discharge_source_vds"
+echo "discharge_switch_vds_v = $discharge_switch_vds"
+echo "discharge_cascode_vds_v = $discharge_cascode_vds"
+echo "discharge_cascode_gain = $discharge_cascode_gain"
+echo "discharge_bottom_pct = $&discharge_bottom_pct"
+echo "charge_source_vds_v = $charge_source_vds"
+echo "charge_cascode_vds_v = $charge_cascode_vds"
+echo "charge_cascode_gain = $charge_cascode_gain"
+echo "charge_top_pct = $&charge_top_pct"
 .endc
 .end

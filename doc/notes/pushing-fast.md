@@ -1,9 +1,13 @@
-# Pushing at fast
+# Pushing at 125 °C and 1.08 V
 
-The push row reads 0.55 %/V at tt and 0.19 %/V at slow but 1.84 %/V at fast (limit 1 %/V). At fast the frequency rises 0.22 % from 1.08 to 1.2 V and only 0.07 % from 1.2 to 1.32 V.
+The push row read 0.55 %/V at tt and 0.19 %/V at slow but 1.84 %/V at fast (limit 1 %/V). At fast the frequency rose 0.22 % from 1.08 to 1.2 V and only 0.07 % from 1.2 to 1.32 V.
 
-Cause: in a run of the whole LO at fast, the ramp's rise from 0.4 to 0.7 V takes 27.79 ns at 1.08 V and 27.72 ns at 1.2 V, while its fall does not change, so the charge current droops at 1.08 V. core_dc at fast keeps 99.3 % of the charge current at a ramp of 0.84 V with a 1.2 V supply but only 96.7 % with 1.08 V. At 125 °C the charge source, its cascode and the PMOS steering switch each sit in weak or moderate inversion and need about 4kT/q (0.14 V) or more, which 1.08 V less the ramp's top does not leave. The core's own supply figure (0.04 % between 1.08 and 1.32 V at a ramp of 0.55 V) does not show it, since it is taken at mid-ramp.
+Cause: at the ramp top with a 1.08 V supply and 125 °C, the PMOS charge stack ran out of headroom. The cascode bias diode (2 µm by 8 µm) put the charge source at 0.24 to 0.28 V of drain at fast, more than it needs, so the cascode was left with 0.04 to 0.05 V at a ramp of 0.79 V, in triode, with the steering switch taking another 10 to 40 mV. The shortfall follows temperature, not process, so tt at 125 °C is as bad as ff. Two effects follow. The static charge current droops near the top (core_dc at fast and 1.08 V keeps 96.7 % of it at a ramp of 0.84 V). The cascode in triode also couples the charge source's drain node into the ramp, so the ramp's capacitance near its top grows as the supply falls. A whole-LO transient at fast with probes in the charge and discharge paths shows the charge current differing between the rising and the falling ramp by 1.28 µA at 0.79 V with 1.08 V (about 60 fF at 10.5 mV/ns) and by 0.54 µA with 1.2 V (about 26 fF), against 0.21 µA at mid-ramp.
 
-Tried: steering switches of 10 µm instead of 4 µm, for a lower Vsg (headroom at fast and 1.08 V from 96.7 to 97.0 %; not kept).
+| Attempt | Result |
+|---|---|
+| steering switches of 10 µm instead of 4 µm | charge headroom at fast and 1.08 V from 96.7 to 97.0 %, not kept |
+| no charge switch: the charge source feeds the ramp all the time and the discharge side sinks twice its current | static droop cancels in the period to first order, but push at fast read 2.09 %/V, because the added capacitance near the top does not cancel |
+| cascode bias diode at the cascodes' length (1 µm by 0.3 µm from a 10 µA sink), so the sources sit at 0.10 to 0.15 V and the cascode keeps 0.15 to 0.19 V at a ramp of 0.79 V | see the results below |
 
-Fix: open. The charge side needs more headroom at the top of the ramp, for example a lower current density in the charge source at the cost of fingers (the LO has 199 of its 200 MOS), or a lower high threshold.
+Fix: the charge source feeds the ramp without a switch, the discharge side carries two copies of its diode and sinks twice the charge current, and the PMOS cascode bias diode has the cascodes' length at about 30 times their current density. The sources then sit in or near triode at a drain voltage that the sum mirror's input copies exactly, and nearly all of the headroom goes to the cascodes. steer_op prints the charge stack at a ramp of 0.79 V and the discharge stack at 0.21 V at every corner.
