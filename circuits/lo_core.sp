@@ -23,7 +23,7 @@ xarray_cascode sum vcn array vss sg13_lv_nmos w=60u l=2u
 
 * coarse units are 10 um by 84 um; narrow 34 um units lost current per um at slow against the base fingers
 * an off bit dumps its current to vdd, so its units stay saturated and their channel charge does not kick vbn;
-* the code line couples into vbn through a capacitor the charge that the unit drains' overlap takes out of it when the bit turns on
+* a capacitor from each coarse code line returns to vbn the overlap charge that the falling unit drains take when the bit turns on
 
 * bit 9, 32 coarse units
 xunit9_1 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
