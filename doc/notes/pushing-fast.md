@@ -8,6 +8,16 @@ Cause: at the ramp top with a 1.08 V supply and 125 °C, the PMOS charge stack r
 |---|---|
 | steering switches of 10 µm instead of 4 µm | charge headroom at fast and 1.08 V from 96.7 to 97.0 %, not kept |
 | no charge switch: the charge source feeds the ramp all the time and the discharge side sinks twice its current | static droop cancels in the period to first order, but push at fast read 2.09 %/V, because the added capacitance near the top does not cancel |
-| cascode bias diode at the cascodes' length (1 µm by 0.3 µm from a 10 µA sink), so the sources sit at 0.10 to 0.15 V and the cascode keeps 0.15 to 0.19 V at a ramp of 0.79 V | see the results below |
+| cascode bias diode at the cascodes' length (1 µm by 0.3 µm from a 10 µA sink), so the sources sit at 0.10 to 0.15 V | push at fast 0.52 %/V with the intermediate comparators, 0.79 %/V with the final ones (below) |
 
 Fix: the charge source feeds the ramp without a switch, the discharge side carries two copies of its diode and sinks twice the charge current, and the PMOS cascode bias diode has the cascodes' length at about 30 times their current density. The sources then sit in or near triode at a drain voltage that the sum mirror's input copies exactly, and nearly all of the headroom goes to the cascodes. steer_op prints the charge stack at a ramp of 0.79 V and the discharge stack at 0.21 V at every corner.
+
+| Figure (schematic) | Run | Value |
+|---|---|---|
+| pushing_pct_per_v | push, fast | 0.79 %/V (9.5655, 9.5746 and 9.5818 MHz at 1.08, 1.2 and 1.32 V) |
+| charge stack at a ramp of 0.81 V, source and cascode Vds | steer_op, tt, slow, fast | 0.13 and 0.26 V, 0.10 and 0.17 V, 0.15 and 0.36 V |
+| the same at 125 °C and 1.08 V | steer_op, ss, tt and ff each at 125 °C and 1.08 V | 0.14 and 0.13 V at every process, charge current 98.5 to 98.7 % of its value at 0.55 V |
+| discharge stack at a ramp of 0.27 V, source, switch and cascode Vds | steer_op, tt, slow, fast | 0.19, 0.012 and 0.069 V; 0.17, 0.017 and 0.078 V; 0.20, 0.010 and 0.058 V |
+| net discharge current at 0.27 V against 0.55 V | steer_op, tt, slow, fast | 97.9, 98.2 and 95.2 % (94.1 to 95.1 % at 125 °C and 1.08 V) |
+
+The remaining pushing at fast follows the comparators' delay over supply (comp_delay at fast, 23 ps for lo_comp_high and 24 ps for lo_comp_low over 1.08 to 1.32 V, which counts twice a period), not the charge side. The discharge cascode is in triode at the ramp bottom at 125 °C (Vds near 0.05 V). That part does not follow the supply, but it lowers the frequency, and lowering the discharge source's drain voltage is still open. Push was not rerun at tt and slow, nor at ss and tt at 125 °C, with the final circuit.
