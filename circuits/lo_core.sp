@@ -13,9 +13,9 @@ xbias_sink vcp vbn vss vss sg13_lv_nmos w=40u l=34u
 xbias_diode vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.3u
 
 * base source
-xbase1 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u  $ about 22 ua each
-xbase2 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
-xbase3 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
+xbase1 base_drain vbn vss vss sg13_lv_nmos w=84u l=34u  $ about 22 ua each
+xbase2 base_drain vbn vss vss sg13_lv_nmos w=84u l=34u
+xbase3 base_drain vbn vss vss sg13_lv_nmos w=84u l=34u
 xbase_cascode sum vcn base_drain vss sg13_lv_nmos w=60u l=2u
 
 * array cascode, shared by every bit
