@@ -1,0 +1,100 @@
+"""Phase noise of the LO at 10 kHz, estimated from the comparators' .noise and the ramp slopes.
+
+ngspice's devices are silent in a transient, so the estimate refers each comparator's input
+noise at its trip point to timing jitter through the ramp slope at that threshold.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+OFFSET_HZ = 1e4
+DECKS = ("benches/noise/ramp.sp", "benches/noise/comparators.sp")
+
+
+class EstimateError(Exception):
+    pass
+
+
+def read_figures(text, names):
+    """Values printed as 'name = number' for each of names; the last print of a name counts."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise EstimateError(f"not a number: {line.strip()}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise EstimateError("not printed: " + ", ".join(missing))
+    return values
+
+
+def period_jitter(sigma_high, sigma_low, slope_high, slope_low):
+    """Period jitter in s; a trip error moves the turn-around and lengthens the next ramp, hence the 2."""
+    if min(sigma_high, sigma_low) < 0:
+        raise EstimateError("negative noise")
+    if min(slope_high, slope_low) <= 0:
+        raise EstimateError("ramp slope not positive")
+    return 2 * math.sqrt((sigma_high / slope_high) ** 2 + (sigma_low / slope_low) ** 2)
+
+
+def phase_noise_dbc_hz(frequency, jitter, offset=OFFSET_HZ):
+    if frequency <= 0 or jitter <= 0:
+        raise EstimateError("frequency and jitter must be positive")
+    return 10 * math.log10(frequency ** 3 * jitter ** 2 / offset ** 2)
+
+
+def run_deck(source, root, folder):
+    """Run one deck with the corner's header and cells in front of it, and return what ngspice printed."""
+    with open(os.path.join(root, source)) as handle:
+        title, body = handle.read().split("\n", 1)
+    body = body.replace("$ROOT", root)
+    name = os.path.basename(source)
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+                     f".include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(path + ".log", "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise EstimateError(f"ngspice failed on {name}, see {path}.log")
+    return result.stdout
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("phase_noise: run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
+        return 1
+    try:
+        ramp = read_figures(run_deck(DECKS[0], root, folder),
+                            ["frequency_hz", "slope_high_v_per_s", "slope_low_v_per_s"])
+        noise = read_figures(run_deck(DECKS[1], root, folder),
+                             ["trip_high_mv", "trip_low_mv", "sigma_v_high_v", "sigma_v_low_v"])
+        jitter = period_jitter(noise["sigma_v_high_v"], noise["sigma_v_low_v"],
+                               ramp["slope_high_v_per_s"], ramp["slope_low_v_per_s"])
+        level = phase_noise_dbc_hz(ramp["frequency_hz"], jitter)
+    except EstimateError as error:
+        print(f"phase_noise: {error}", file=sys.stderr)
+        return 1
+    print(f"frequency_mhz = {ramp['frequency_hz'] / 1e6:.4f}")
+    print(f"slope_high_mv_per_ns = {ramp['slope_high_v_per_s'] * 1e-6:.4f}")
+    print(f"slope_low_mv_per_ns = {ramp['slope_low_v_per_s'] * 1e-6:.4f}")
+    print(f"trip_high_mv = {noise['trip_high_mv']:.3f}")
+    print(f"trip_low_mv = {noise['trip_low_mv']:.3f}")
+    print(f"sigma_v_high_uv = {noise['sigma_v_high_v'] * 1e6:.1f}")
+    print(f"sigma_v_low_uv = {noise['sigma_v_low_v'] * 1e6:.1f}")
+    print(f"jitter_ps = {jitter * 1e12:.4f}")
+    print(f"pn_10k_dbc_hz = {level:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
