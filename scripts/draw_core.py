@@ -1,0 +1,408 @@
+import os
+import sys
+
+kit = os.environ["KLAYOUT_PATH"]
+sys.path[0:0] = [os.path.join(kit, "python"), os.path.join(kit, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# device sizes: name, model, w, l, drain, gate, source (resistors and capacitors: two nets)
+UNIT = ("10u", "84u")
+DEVICES = """
+reference        nmos  40u    34u   vbn            vbn            vss
+reference_cascode nmos 20u    0.5u  iref           vcn            vbn
+gate_resistor    rppd  1u     4u    iref           vcn
+bias_sink        nmos  10u    34u   vcp            vbn            vss
+bias_diode       pmos  2u     8u    vcp            vcp            vdd
+regulator_tail   nmos  20u    34u   regulator_tail vbn            vss
+regulator_sense  nmos  4u     2u    regulator_mirror sum          regulator_tail
+regulator_reference nmos 4u   2u    pgate          mirror_drain   regulator_tail
+regulator_diode  pmos  4u     1u    regulator_mirror regulator_mirror vdd
+regulator_load   pmos  4u     1u    pgate          regulator_mirror vdd
+regulator_miller cmim  14u    14u   pgate          sum
+base1            nmos  77u    34u   base_drain     vbn            vss
+base2            nmos  77u    34u   base_drain     vbn            vss
+base3            nmos  77u    34u   base_drain     vbn            vss
+base_cascode     nmos  60u    2u    sum            vcn            base_drain
+switch9          nmos  16u    0.13u switch9        code9          unit9
+switch8          nmos  8u     0.13u switch8        code8          unit8
+switch7          nmos  4u     0.13u switch7        code7          unit7
+switch6          nmos  2u     0.13u switch6        code6          unit6
+switch5          nmos  1u     0.13u switch5        code5          unit5
+switch4          nmos  0.5u   0.13u switch4        code4          unit4
+switch3          nmos  0.5u   0.13u switch3        code3          unit3
+switch2          nmos  0.5u   0.13u switch2        code2          unit2
+switch1          nmos  0.5u   0.13u switch1        code1          unit1
+switch0          nmos  0.5u   0.13u switch0        code0          unit0
+cascode9         nmos  32u    2u    sum            vcn            switch9
+cascode8         nmos  16u    2u    sum            vcn            switch8
+cascode7         nmos  8u     2u    sum            vcn            switch7
+cascode6         nmos  4u     2u    sum            vcn            switch6
+cascode5         nmos  2u     2u    sum            vcn            switch5
+cascode4         nmos  1u     2u    sum            vcn            switch4
+cascode3         nmos  0.5u   2u    sum            vcn            switch3
+cascode2         nmos  0.3u   2u    sum            vcn            switch2
+cascode1         nmos  0.2u   2u    sum            vcn            switch1
+cascode0         nmos  0.15u  2u    sum            vcn            switch0
+turn_diode       pmos  2u     2u    fine_pgate     fine_pgate     vdd
+turn_source      pmos  2u     2u    fine_gate      fine_pgate     vdd
+fine_diode       nmos  7.75u  34u   fine_gate      fine_gate      vss
+fine3            nmos  4u     34u   unit3          fine_gate      vss
+fine2            nmos  2u     34u   unit2          fine_gate      vss
+fine1            nmos  1u     34u   unit1          fine_gate      vss
+fine0            nmos  0.5u   34u   unit0          fine_gate      vss
+sum_source1      pmos  20u    0.5u  sum_mid        pgate          vdd
+sum_source2      pmos  20u    0.5u  sum_mid        pgate          vdd
+sum_source3      pmos  20u    0.5u  sum_mid        pgate          vdd
+sum_source4      pmos  20u    0.5u  sum_mid        pgate          vdd
+charge_source    pmos  20u    0.5u  charge_mid     pgate          vdd
+mirror_source    pmos  20u    0.5u  mirror_mid     pgate          vdd
+sum_cascode1     pmos  20u    0.3u  sum            vcp            sum_mid
+sum_cascode2     pmos  20u    0.3u  sum            vcp            sum_mid
+sum_cascode3     pmos  20u    0.3u  sum            vcp            sum_mid
+sum_cascode4     pmos  20u    0.3u  sum            vcp            sum_mid
+charge_cascode   pmos  20u    0.3u  charge_top     vcp            charge_mid
+mirror_cascode   pmos  20u    0.3u  mirror_drain   vcp            mirror_mid
+steer_charge     pmos  4u     0.13u ramp           chgb           charge_top
+steer_charge_dump pmos 4u     0.13u vss            chg            charge_top
+mirror_resistor  rppd  1u     16u   mirror_drain   discharge_bias
+discharge_resistor rppd 1u    30u   discharge_bias discharge_gate
+discharge_diode  nmos  20u    4u    discharge_mid  discharge_gate vss
+discharge_diode_cascode nmos 20u 0.5u discharge_gate discharge_bias discharge_mid
+discharge_source nmos  20u    4u    steer_common   discharge_gate vss
+steer_discharge  nmos  4u     0.13u discharge_ramp chgb           steer_common
+steer_discharge_dump nmos 4u  0.13u discharge_dump chg            steer_common
+discharge_cascode nmos 20u    0.5u  ramp           discharge_bias discharge_ramp
+discharge_cascode_dump nmos 20u 0.5u vdd           discharge_bias discharge_dump
+ramp_cap1        cmim  18.26u 18.26u ramp          vss
+ramp_cap2        cmim  18.26u 18.26u ramp          vss
+ramp_cap3        cmim  18.26u 18.26u ramp          vss
+ramp_cap4        cmim  18.26u 18.26u ramp          vss
+"""
+
+# coarse array, bottom row first: a digit is a unit of that bit, f the unit feeding the fine diode
+ARRAY = """
+9999
+8998
+9889
+7997
+9889
+8998
+9779
+6456
+6f56
+9779
+8998
+9889
+7997
+9889
+8998
+9999
+"""
+
+# placement, bottom to top: rows of the array's lower half, the centre band, its upper half, then the periphery
+CENTRE = [["bias_sink", "reference", "regulator_tail"], ["base1", "base2", "base3"]]
+PERIPHERY = [
+    ("n", ["switch9", "switch8", "switch7", "switch6", "switch5", "switch4",
+           "switch3", "switch2", "switch1", "switch0"]),
+    ("n", ["cascode9", "cascode8", "cascode7", "cascode6", "cascode5", "cascode4",
+           "cascode3", "cascode2", "cascode1", "cascode0", "base_cascode", "reference_cascode"]),
+    ("n", ["fine3", "fine2", "fine_diode", "fine1", "fine0"]),
+    ("n", ["discharge_diode", "discharge_diode_cascode", "discharge_cascode_dump", "steer_discharge_dump",
+           "discharge_source", "steer_discharge", "discharge_cascode", "regulator_sense", "regulator_reference"]),
+    ("r", ["gate_resistor", "mirror_resistor", "discharge_resistor"]),
+    ("vdd", ["bias_diode", "turn_diode", "turn_source", "regulator_diode", "regulator_load"]),
+    ("vdd", ["sum_source1", "charge_source", "sum_source2", "sum_source3", "mirror_source", "sum_source4"]),
+    ("vdd", ["sum_cascode1", "charge_cascode", "sum_cascode2", "sum_cascode3", "mirror_cascode", "sum_cascode4"]),
+    ("charge_top", ["steer_charge", "steer_charge_dump"]),
+    ("c", ["ramp_cap1", "ramp_cap2", "ramp_cap3", "ramp_cap4", "regulator_miller"]),
+]
+
+PORTS = ["iref"] + [f"code{bit}" for bit in range(10)] + ["chg", "chgb", "ramp", "vbn", "vcn", "vdd", "vss"]
+
+# geometry in um
+UNIT_GAP = 2.0       # between array units
+GAP = 1.5            # between other devices
+TRACK_PITCH = 0.8    # metal3 tracks in a channel
+TRACK_WIDTH = 0.3
+SPINE_PITCH = 0.8    # metal4 spines in the left column
+TIE_GAP = 0.8        # tie diffusion to device diffusion
+X0 = 60.0            # first device column, right of the spines
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
+    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "nwell": (31, 0), "metal3_pin": (30, 2), "metal4_pin": (50, 2),
+}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("lo_core")
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(name, x, y, half):
+    box(name, x - half, y - half, x + half, y + half)
+
+
+def um(text):
+    return float(text.rstrip("u"))
+
+
+def parse_devices():
+    devices = {}
+    for line in DEVICES.strip().splitlines():
+        name, model, w, l, *nets = line.split()
+        devices[name] = {"model": model, "w": w, "l": l, "nets": nets}
+    rows = [line.strip() for line in ARRAY.strip().splitlines()]
+    for row, text in enumerate(rows):
+        for column, char in enumerate(text):
+            drain = "fine_pgate" if char == "f" else f"unit{char}"
+            devices[f"unit_{row}_{column}"] = {"model": "nmos", "w": UNIT[0], "l": UNIT[1],
+                                               "nets": [drain, "vbn", "vss"]}
+    return devices, rows
+
+
+cells = {}
+
+
+def pcell(model, **params):
+    key = (model, tuple(sorted(params.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(model, "SG13_dev", params)
+    return cells[key]
+
+
+def region_box(cell, name, purpose=0):
+    index = layout.find_layer(LAYERS[name][0], purpose)
+    if index is None:
+        return db.DBox()
+    return db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+
+
+def metal1_strips(cell):
+    index = layout.find_layer(*LAYERS["metal1"])
+    strips = [poly.bbox().to_dtype(layout.dbu) for poly in db.Region(cell.begin_shapes_rec(index)).merged().each()]
+    return sorted(strips, key=lambda b: b.left)
+
+
+# terminals: (net, x, y, kind) where kind says which metal the stub starts on
+def draw_mos(device, x, y):
+    cell = pcell(device["model"], w=device["w"], l=device["l"], ng="1")
+    activ = region_box(cell, "activ")
+    poly = region_box(cell, "gatpoly")
+    strips = metal1_strips(cell)
+    ox = x - activ.left
+    oy = y - activ.bottom
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(ox, oy)))
+    height = activ.height()
+    drain, gate, source = device["nets"]
+    terminals = []
+    for net, strip in ((source, strips[0]), (drain, strips[-1])):
+        sx = ox + strip.center().x
+        sy = oy + (strip.top - 0.25 if strip.height() >= 0.5 else strip.center().y)
+        box("metal1", sx - 0.145, sy - 0.25, sx + 0.145, sy + 0.25)
+        terminals.append((net, sx, sy, "metal1"))
+    # gate contact above the diffusion; short gates reach it by a poly tab beyond the drain
+    gy = y + height + 0.6
+    gate_left, gate_right = ox + poly.left, ox + poly.right
+    if poly.width() >= 0.5:
+        gx = (gate_left + gate_right) / 2
+    else:
+        gx = ox + strips[-1].right + 0.6
+        box("gatpoly", gate_left, gy - 0.15, gx + 0.15, gy + 0.15)
+    box("gatpoly", gate_left, oy + poly.top - 0.01, gate_right, gy + 0.15)
+    square("gatpoly", gx, gy, 0.15)
+    square("cont", gx, gy, 0.08)
+    square("metal1", gx, gy, 0.18)
+    terminals.append((gate, gx, gy, "metal1"))
+    right = max(ox + activ.right, gx + 0.2)
+    return terminals, right, y + height, (x, ox + activ.right, y, y + height)
+
+
+def draw_rppd(device, x, y):
+    cell = pcell("rppd", w=device["w"], l=device["l"])
+    bound = cell.dbbox()
+    ox, oy = x - bound.left, y - bound.bottom
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(ox, oy)))
+    length = um(device["l"])
+    width = um(device["w"])
+    first, second = device["nets"]
+    terminals = [(first, ox + 0.25, oy - 0.28, "metal1"), (second, ox + width - 0.25, oy + length + 0.28, "metal1")]
+    return terminals, ox + bound.right, oy + bound.top, None
+
+
+def draw_cmim(device, x, y, mirrored):
+    cell = pcell("cmim", w=device["w"], l=device["l"])
+    side = um(device["w"])
+    # tabs stand 4.2 um out on one side: the top plate's island above the bottom plate's tab
+    ox = x + (0.6 if mirrored else 4.2)
+    oy = y + 0.6
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(ox, oy)))
+
+    def at(u):
+        return ox + side - u if mirrored else ox + u
+
+    top_net, bottom_net = device["nets"]
+    island_x, bottom_x = at(-2.2), at(-1.2)
+    island_y, bottom_y = oy + side - 4.0, oy + 3.0
+    box("topmetal1", at(-4.2), island_y - 1.0, at(2.31), island_y + 1.0)
+    box("metal5", at(-3.0), island_y - 0.8, at(-1.4), island_y + 0.8)
+    square("topvia1", island_x, island_y, 0.21)
+    box("metal5", at(-3.2), bottom_y - 1.0, at(-0.6), bottom_y + 1.0)
+    terminals = [(top_net, island_x, island_y, "metal5"), (bottom_net, bottom_x, bottom_y, "metal5")]
+    return terminals, x + side + 4.8, oy + side + 0.6, None
+
+
+def via_up(x, y, start):
+    # stack from the start metal down or up to metal2
+    order = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+    vias = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2",
+            ("metal3", "metal4"): "via3", ("metal4", "metal5"): "via4"}
+    low, high = sorted((order.index(start), order.index("metal2")))
+    for index in range(low, high):
+        square(vias[(order[index], order[index + 1])], x, y, 0.095)
+    # a metal1 start lands on the stub itself; the stacks from metal5 get pads
+    for index in range(low, high + 1):
+        if start != "metal1" and order[index] != "metal1":
+            square(order[index], x, y, 0.25)
+
+
+def draw_tie(kind, x0, x1, y):
+    name = "ntap1" if kind == "n" else "ptap1"
+    cell = pcell(name, w=f"{x1 - x0:.2f}u", l="1u")
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y)))
+
+
+devices, array_rows = parse_devices()
+unit_pitch = um(UNIT[1]) + 0.68 + UNIT_GAP
+array_width = len(array_rows[0]) * unit_pitch - UNIT_GAP
+
+rows = []
+for index, text in enumerate(array_rows):
+    names = [f"unit_{index}_{column}" for column in range(len(text))]
+    rows.append(("array", names))
+    if index == len(array_rows) // 2 - 1:
+        rows.extend(("centre", names) for names in CENTRE)
+rows.extend(PERIPHERY)
+
+channels = []     # per row: {net: [x, ...]}, the channel's y, and tie positions
+well_boxes = []
+array_activ = []
+y = 2.0
+for kind, names in rows:
+    tie = {"array": "p", "centre": "p", "n": "p", "vdd": "n", "charge_top": "n"}.get(kind)
+    well_net = kind if kind in ("vdd", "charge_top") else None
+    row_bottom = y
+    device_y = y + (1.0 + TIE_GAP if tie else 0.5)
+    if kind == "centre":
+        widths = [um(devices[name]["l"]) + 0.68 for name in names]
+        x = X0 + (array_width - sum(widths) - UNIT_GAP * 4 * (len(names) - 1)) / 2
+    else:
+        x = X0
+    terminals = []
+    top_y = device_y
+    gaps = []
+    for position, name in enumerate(names):
+        device = devices[name]
+        if device["model"] in ("nmos", "pmos"):
+            found, right, height_top, _ = draw_mos(device, x, device_y)
+        elif device["model"] == "rppd":
+            found, right, height_top, _ = draw_rppd(device, x, device_y)
+        else:
+            found, right, height_top, _ = draw_cmim(device, x, device_y, position >= 2)
+        terminals.extend(found)
+        top_y = max(top_y, height_top)
+        gap = UNIT_GAP * 4 if kind == "centre" else UNIT_GAP if kind == "array" else GAP
+        if kind == "c":
+            gap = 3.0
+        gaps.append((right, right + gap))
+        x = right + gap
+    row_right = x - gaps[-1][1] + gaps[-1][0]
+    first_x = X0 if kind != "centre" else min(t[1] for t in terminals) - 0.2
+    if tie:
+        tie_left = first_x if kind != "n" else X0
+        tie_right = row_right if kind not in ("array", "centre") else max(t[1] for t in terminals) + 0.2
+        if kind in ("array", "centre"):
+            tie_x = (gaps[0][0] + gaps[0][1]) / 2
+        else:
+            tie_right = row_right + 2.0
+            tie_x = row_right + 1.0
+        draw_tie(tie, tie_left, tie_right, row_bottom)
+        tie_net = well_net or "vss"
+        terminals.append((tie_net, tie_x, row_bottom + 0.5, "metal1"))
+        if well_net:
+            # a second tie above the devices keeps every p diffusion within 20 um of one
+            draw_tie(tie, tie_left, tie_right, top_y + 1.5)
+            terminals.append((tie_net, tie_x, top_y + 2.0, "metal1"))
+            top_y += 2.5
+            well_boxes.append((tie_left - 1.0, row_bottom - 1.0, tie_right + 1.0, top_y + 1.0))
+    channel_y = top_y + 1.2
+    nets = []
+    for net, *_ in terminals:
+        if net not in nets:
+            nets.append(net)
+    tracks = {net: channel_y + 0.4 + TRACK_PITCH * k for k, net in enumerate(nets)}
+    channels.append((kind, terminals, tracks))
+    y = channel_y + TRACK_PITCH * len(nets) + 1.0
+    if kind == "array":
+        array_activ.append((row_bottom, device_y, top_y))
+
+for left, bottom, right, top_edge in well_boxes:
+    box("nwell", left, bottom, right, top_edge)
+
+# nets on more than one channel, and the ports, get a metal4 spine in the left column
+count = {}
+for _, _, tracks in channels:
+    for net in tracks:
+        count[net] = count.get(net, 0) + 1
+spine_nets = [net for net in sorted(count) if count[net] > 1 or net in PORTS]
+spine_x = {net: 2.0 + SPINE_PITCH * k for k, net in enumerate(spine_nets)}
+assert spine_x and max(spine_x.values()) < X0 - 4.0, "spine column overruns the devices"
+
+spine_span = {}
+for kind, terminals, tracks in channels:
+    for net, x, y, start in terminals:
+        via_up(x, y, start)
+        box("metal2", x - 0.1, y - 0.145, x + 0.1, tracks[net] + 0.15)
+        square("via2", x, tracks[net], 0.095)
+    for net, track_y in tracks.items():
+        xs = [x for n, x, _, _ in terminals if n == net]
+        left = spine_x[net] - 0.25 if net in spine_x else min(xs) - 0.25
+        box("metal3", left, track_y - TRACK_WIDTH / 2, max(xs) + 0.25, track_y + TRACK_WIDTH / 2)
+        if net in spine_x:
+            square("via3", spine_x[net], track_y, 0.095)
+            low, high = spine_span.get(net, (track_y, track_y))
+            spine_span[net] = (min(low, track_y), max(high, track_y))
+
+for net, (low, high) in spine_span.items():
+    box("metal4", spine_x[net] - 0.15, low - 0.25, spine_x[net] + 0.15, high + 0.25)
+
+# port labels on the spines
+for net in PORTS:
+    x = spine_x[net]
+    low, high = spine_span[net]
+    box("metal4_pin", x - 0.15, low - 0.25, x + 0.15, low + 0.25)
+    top.shapes(layer["metal4_pin"]).insert(db.DText(net, db.DTrans(x, low)))
+
+# dummy poly ring round the array, beside the diffusion and crossing none
+ring_left = X0 - 1.1
+ring_right = X0 + array_width + 0.6
+ring_bottom = array_activ[0][0] - 1.1
+ring_top = array_activ[-1][2] + 1.1
+box("gatpoly", ring_left, ring_bottom, ring_left + 0.5, ring_top + 0.5)
+box("gatpoly", ring_right, ring_bottom, ring_right + 0.5, ring_top + 0.5)
+box("gatpoly", ring_left, ring_bottom, ring_right + 0.5, ring_bottom + 0.5)
+box("gatpoly", ring_left, ring_top, ring_right + 0.5, ring_top + 0.5)
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/lo_core.gds")
+bound = top.dbbox()
+print(f"lo_core {bound.width():.1f} x {bound.height():.1f} um")
