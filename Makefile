@@ -1,10 +1,13 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 SIGNOFF ?= signoff
 CONFIG = signoff/lo.toml
 CORNER ?= tt
 REVIEW = core_dc core_step steer_op ladder_dc comp_delay comp_push reg_line latch_drive
 
-.PHONY: setup run test bench review clean
+.PHONY: setup run test bench review layout clean
 
 setup: build/setup.stamp
 
@@ -17,9 +20,18 @@ run: setup
 	$(SIGNOFF) sim $(CONFIG) wave --corner tt
 	$(PYTHON) scripts/plot_wave.py build/signoff/lo.sim.wave/spec/wave/tt doc/lo_wave.png
 
-test: setup
+layout: build/gds/lo_core.gds doc/lo_core_layout.png
+
+build/gds/lo_core.gds: scripts/draw_core.py
+	$(KLAYOUT_PYTHON) scripts/draw_core.py
+
+doc/lo_core_layout.png: build/gds/lo_core.gds scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/lo_core.gds $@
+
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/lo_core.toml
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
