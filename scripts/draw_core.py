@@ -81,7 +81,17 @@ ramp_cap3        cmim  18.26u 18.26u ramp          vss
 ramp_cap4        cmim  18.26u 18.26u ramp          vss
 """
 
-# coarse array, bottom row first: a digit is a unit of that bit, f the unit feeding the fine diode
+# coarse array, bottom row first; each letter is a unit (w, l of UNIT) whose drain, gate and source the legend gives,
+# and a dot an empty place
+UNIT_NETS = {
+    "9": "unit9 vbn vss",
+    "8": "unit8 vbn vss",
+    "7": "unit7 vbn vss",
+    "6": "unit6 vbn vss",
+    "5": "unit5 vbn vss",
+    "4": "unit4 vbn vss",
+    "f": "fine_pgate vbn vss",
+}
 ARRAY = """
 9999
 8998
@@ -164,9 +174,10 @@ def parse_devices():
     rows = [line.strip() for line in ARRAY.strip().splitlines()]
     for row, text in enumerate(rows):
         for column, char in enumerate(text):
-            drain = "fine_pgate" if char == "f" else f"unit{char}"
+            if char == ".":
+                continue
             devices[f"unit_{row}_{column}"] = {"model": "nmos", "w": UNIT[0], "l": UNIT[1],
-                                               "nets": [drain, "vbn", "vss"]}
+                                               "nets": UNIT_NETS[char].split()}
     return devices, rows
 
 
@@ -287,7 +298,7 @@ array_width = len(array_rows[0]) * unit_pitch - UNIT_GAP
 
 rows = []
 for index, text in enumerate(array_rows):
-    names = [f"unit_{index}_{column}" for column in range(len(text))]
+    names = [f"unit_{index}_{column}" if char != "." else None for column, char in enumerate(text)]
     rows.append(("array", names))
     if index == len(array_rows) // 2 - 1:
         rows.extend(("centre", names) for names in CENTRE)
@@ -311,6 +322,9 @@ for kind, names in rows:
     top_y = device_y
     gaps = []
     for position, name in enumerate(names):
+        if name is None:
+            x += unit_pitch
+            continue
         device = devices[name]
         if device["model"] in ("nmos", "pmos"):
             found, right, height_top, _ = draw_mos(device, x, device_y)
