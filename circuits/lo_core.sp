@@ -1,4 +1,4 @@
-.subckt lo_core iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd vss
+.subckt lo_core iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd vss sum pgate mirror_drain
 
 * reference diode under a stacked cascode diode; both bias gates follow iref only
 xreference vbn vbn vss vss sg13_lv_nmos w=40u l=34u
@@ -10,24 +10,21 @@ xgate_resistor iref vcn vss rppd w=1u l=4u
 xbias_sink vcp vbn vss vss sg13_lv_nmos w=10u l=34u
 xbias_diode vcp vcp vdd vdd sg13_lv_pmos w=2u l=8u  $ long so vcp leaves the pmos mains about 0.15 v at slow
 
-* sum node regulator
-* holds the sum node at the mirror drain, near the ramp mean, by driving the pmos gate line;
-* the array drains and the mirror's input then sit at ground-referred levels like the outputs
-xregulator_tail regulator_tail vbn vss vss sg13_lv_nmos w=20u l=34u  $ about 4 ua
-xregulator_sense regulator_mirror sum regulator_tail vss sg13_lv_nmos w=4u l=2u
-xregulator_reference pgate mirror_drain regulator_tail vss sg13_lv_nmos w=4u l=2u
-xregulator_diode regulator_mirror regulator_mirror vdd vdd sg13_lv_pmos w=4u l=1u
-xregulator_load pgate regulator_mirror vdd vdd sg13_lv_pmos w=4u l=1u
-* miller capacitor across the pmos input stage
-xregulator_miller pgate sum cap_cmim w=14u l=14u  $ about 0.3 pf
-
 * base source
 xbase1 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u  $ about 22 ua each
 xbase2 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
 xbase3 base_drain vbn vss vss sg13_lv_nmos w=77u l=34u
 xbase_cascode sum vcn base_drain vss sg13_lv_nmos w=60u l=2u
 
+* array cascode, shared by every bit
+* the switches join all bits at one node, so every on unit sits at the same drain voltage;
+* the unit's current moves about 1 % for 0.1 v of drain
+xarray_cascode sum vcn array vss sg13_lv_nmos w=60u l=2u
+
 * coarse units are 10 um by 84 um; narrow 34 um units lost current per um at slow against the base fingers
+* an off bit dumps its current to vdd, so its units stay saturated and their channel charge does not kick vbn;
+* the code line couples into vbn through a capacitor the charge that the unit drains' overlap takes out of it when the bit turns on
+
 * bit 9, 32 coarse units
 xunit9_1 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_2 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -61,8 +58,9 @@ xunit9_29 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_30 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_31 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_32 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch9 switch9 code9 unit9 vss sg13_lv_nmos w=16u l=0.13u
-xcascode9 sum vcn switch9 vss sg13_lv_nmos w=32u l=2u
+xswitch9 array code9 unit9 vss sg13_lv_nmos w=16u l=0.13u
+xdump9 unit9 code9 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xcancel9 code9 vbn cap_cmim w=9.3u l=9.3u
 
 * bit 8, 16 coarse units
 xunit8_1 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -81,8 +79,9 @@ xunit8_13 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit8_14 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit8_15 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit8_16 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch8 switch8 code8 unit8 vss sg13_lv_nmos w=8u l=0.13u
-xcascode8 sum vcn switch8 vss sg13_lv_nmos w=16u l=2u
+xswitch8 array code8 unit8 vss sg13_lv_nmos w=8u l=0.13u
+xdump8 unit8 code8 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xcancel8 code8 vbn cap_cmim w=6.58u l=6.58u
 
 * bit 7, 8 coarse units
 xunit7_1 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
@@ -93,53 +92,70 @@ xunit7_5 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit7_6 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit7_7 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit7_8 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch7 switch7 code7 unit7 vss sg13_lv_nmos w=4u l=0.13u
-xcascode7 sum vcn switch7 vss sg13_lv_nmos w=8u l=2u
+xswitch7 array code7 unit7 vss sg13_lv_nmos w=4u l=0.13u
+xdump7 unit7 code7 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcancel7 code7 vbn cap_cmim w=4.65u l=4.65u
 
 * bit 6, 4 coarse units
 xunit6_1 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit6_2 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit6_3 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit6_4 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch6 switch6 code6 unit6 vss sg13_lv_nmos w=2u l=0.13u
-xcascode6 sum vcn switch6 vss sg13_lv_nmos w=4u l=2u
+xswitch6 array code6 unit6 vss sg13_lv_nmos w=2u l=0.13u
+xdump6 unit6 code6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xcancel6 code6 vbn cap_cmim w=3.28u l=3.28u
 
 * bit 5, 2 coarse units
 xunit5_1 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit5_2 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch5 switch5 code5 unit5 vss sg13_lv_nmos w=1u l=0.13u
-xcascode5 sum vcn switch5 vss sg13_lv_nmos w=2u l=2u
+xswitch5 array code5 unit5 vss sg13_lv_nmos w=1u l=0.13u
+xdump5 unit5 code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcancel5 code5 vbn cap_cmim w=2.32u l=2.32u
 
 * bit 4, 1 coarse unit
 xunit4_1 unit4 vbn vss vss sg13_lv_nmos w=10u l=84u
-xswitch4 switch4 code4 unit4 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode4 sum vcn switch4 vss sg13_lv_nmos w=1u l=2u
+xswitch4 array code4 unit4 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump4 unit4 code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcancel4 code4 vbn cap_cmim w=1.64u l=1.64u
 
 * fine diode fed by one coarse unit through a pmos turn-around
-xunit_fine fine_pgate vbn vss vss sg13_lv_nmos w=10u l=84u
-xturn_diode fine_pgate fine_pgate vdd vdd sg13_lv_pmos w=2u l=2u
-xturn_source fine_gate fine_pgate vdd vdd sg13_lv_pmos w=2u l=2u
-xfine_diode fine_gate fine_gate vss vss sg13_lv_nmos w=7.75u l=34u  $ tuned on the kit model so the 15 to 16 step stays positive
+* the feed unit's cascode holds its drain near the array node
+xunit_fine fine_feed vbn vss vss sg13_lv_nmos w=10u l=84u
+xfeed_cascode fine_pgate vcn fine_feed vss sg13_lv_nmos w=2u l=2u
+xturn_diode fine_pgate fine_pgate vdd vdd sg13_lv_pmos w=4u l=8u
+xturn_source fine_gate fine_pgate vdd vdd sg13_lv_pmos w=4u l=8u
 
-* bit 3, 8 fine widths
-xfine3 unit3 fine_gate vss vss sg13_lv_nmos w=4u l=34u
-xswitch3 switch3 code3 unit3 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode3 sum vcn switch3 vss sg13_lv_nmos w=0.5u l=2u
+* fine diode and bits are coarse units, so the fine full scale tracks the unit at every corner;
+* the diode is four units in parallel and the small bits are units in series
+xfine_diode1 fine_gate fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xfine_diode2 fine_gate fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xfine_diode3 fine_gate fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xfine_diode4 fine_gate fine_gate vss vss sg13_lv_nmos w=10u l=84u
 
-* bit 2, 4 fine widths
-xfine2 unit2 fine_gate vss vss sg13_lv_nmos w=2u l=34u
-xswitch2 switch2 code2 unit2 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode2 sum vcn switch2 vss sg13_lv_nmos w=0.3u l=2u
+* bit 3, two units in parallel
+xfine3_1 unit3 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xfine3_2 unit3 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xswitch3 array code3 unit3 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump3 unit3 code3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* bit 1, 2 fine widths
-xfine1 unit1 fine_gate vss vss sg13_lv_nmos w=1u l=34u
-xswitch1 switch1 code1 unit1 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode1 sum vcn switch1 vss sg13_lv_nmos w=0.2u l=2u
+* bit 2, one unit
+xfine2 unit2 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xswitch2 array code2 unit2 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump2 unit2 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* bit 0, 1 fine width
-xfine0 unit0 fine_gate vss vss sg13_lv_nmos w=0.5u l=34u
-xswitch0 switch0 code0 unit0 vss sg13_lv_nmos w=0.5u l=0.13u
-xcascode0 sum vcn switch0 vss sg13_lv_nmos w=0.15u l=2u
+* bit 1, two units in series
+xfine1_1 unit1 fine_gate fine1_1 vss sg13_lv_nmos w=10u l=84u
+xfine1_2 fine1_1 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xswitch1 array code1 unit1 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump1 unit1 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* bit 0, four units in series
+xfine0_1 unit0 fine_gate fine0_1 vss sg13_lv_nmos w=10u l=84u
+xfine0_2 fine0_1 fine_gate fine0_2 vss sg13_lv_nmos w=10u l=84u
+xfine0_3 fine0_2 fine_gate fine0_3 vss sg13_lv_nmos w=10u l=84u
+xfine0_4 fine0_3 fine_gate vss vss sg13_lv_nmos w=10u l=84u
+xswitch0 array code0 unit0 vss sg13_lv_nmos w=0.5u l=0.13u
+xdump0 unit0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * sum mirror, divides by four, wide-swing cascoded
 * pmos fingers stay at 20 um; wider single fingers show a higher threshold in the kit model

@@ -1,30 +1,26 @@
-lo_core ramp current after a code step and after a supply ramp
+lo_core ramp current after a supply ramp and after the major carry
 
-* supply ramps up in 1 us, then code 512 falls to 0 at 10 us and comes back at 20 us
+* supply ramps up in 1 us with code 511, then 512 at step_up and 511 again at step_down;
+* then code 0, and bit 9 alone as the first trial of the search, at trial_up and back at trial_down
+.param step_up=120u step_down=135u code_zero=150u trial_up=165u trial_down=180u edge=0.2n
 vsupply vdd 0 pwl(0 0 1u {vdd})
 ireference vdd iref 10u
 
 * code inputs at vdd levels through 1 kohm
-vcode0 code0_drive 0 0
-vcode1 code1_drive 0 0
-vcode2 code2_drive 0 0
-vcode3 code3_drive 0 0
-vcode4 code4_drive 0 0
-vcode5 code5_drive 0 0
-vcode6 code6_drive 0 0
-vcode7 code7_drive 0 0
-vcode8 code8_drive 0 0
-vcode9 code9_drive 0 pwl(0 0 1u {vdd} 10u {vdd} 10.0001u 0 20u 0 20.0001u {vdd})
-rcode0 code0_drive code0 1k
-rcode1 code1_drive code1 1k
-rcode2 code2_drive code2 1k
-rcode3 code3_drive code3 1k
-rcode4 code4_drive code4 1k
-rcode5 code5_drive code5 1k
-rcode6 code6_drive code6 1k
-rcode7 code7_drive code7 1k
-rcode8 code8_drive code8 1k
-rcode9 code9_drive code9 1k
+vlow drive_low 0 pwl(0 0 1u {vdd} {step_up} {vdd} {step_up + edge} 0 {step_down} 0 {step_down + edge} {vdd}
++ {code_zero} {vdd} {code_zero + edge} 0)
+vhigh drive_high 0 pwl(0 0 {step_up} 0 {step_up + edge} {vdd} {step_down} {vdd} {step_down + edge} 0
++ {trial_up} 0 {trial_up + edge} {vdd} {trial_down} {vdd} {trial_down + edge} 0)
+rcode0 drive_low code0 1k
+rcode1 drive_low code1 1k
+rcode2 drive_low code2 1k
+rcode3 drive_low code3 1k
+rcode4 drive_low code4 1k
+rcode5 drive_low code5 1k
+rcode6 drive_low code6 1k
+rcode7 drive_low code7 1k
+rcode8 drive_low code8 1k
+rcode9 drive_high code9 1k
 
 * steering held on charge at vloop levels through 1 kohm
 vchg chg_drive 0 0.9
@@ -35,34 +31,65 @@ rchgb chgb_drive chgb 1k
 * ramp held at its mean
 vramp ramp 0 0.55
 
-xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 lo_core
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
+xsum_amp sum mirror_drain pgate pgate vbn vdd 0 lo_sum_amp
 
-* gate loads standing in for the bias users
-xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
+* gate loads standing in for the bias users: two comparator tails and lo_bias
+xload_vbn1 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
+xload_vbn2 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
+xload_vbn3 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
 xload_vcn 0 vcn 0 0 sg13_lv_nmos w=10u l=0.5u
 
 .control
 set num_threads=1
-save i(vramp) v(xdut.sum)
-tran 2n 30u 0 5n
+save i(vramp) v(sum)
+tran 5n 195u 0 10n
 let iramp = i(vramp)
+let powerup = 1u
+let step_up = 120u
+let step_down = 135u
+let code_zero = 150u
+let trial_up = 165u
+let trial_down = 180u
+let stop = 195u
 
-* levels before the step and at the end
-meas tran level_before avg iramp from=9.5u to=10u
-meas tran level_final avg iramp from=29.5u to=30u
-meas tran sum_before avg v(xdut.sum) from=9.5u to=10u
-
-* after code 512 returns; 1.6 us is the settling time a calibration window allows
-meas tran level_peak max iramp from=20u to=20.3u
-meas tran level_late find iramp at=21.6u
-
-let start_error_pct = 100 * (level_before - level_final) / level_final
-let step_peak_pct = 100 * (level_peak - level_final) / level_final
-let step_error_pct = 100 * (level_late - level_final) / level_final
-let start_sum_mv = sum_before * 1e3
-echo "start_error_pct = $&start_error_pct"
-echo "start_sum_mv = $&start_sum_mv"
-echo "step_peak_pct = $&step_peak_pct"
-echo "step_error_pct = $&step_error_pct"
+* settled level before each event, the error against it and the last time it leaves 0.02 %
+foreach step powerup step_up step_down trial_up trial_down
+  if $step = powerup
+    let start = powerup
+    let next = step_up
+  end
+  if $step = step_up
+    let start = step_up
+    let next = step_down
+  end
+  if $step = step_down
+    let start = step_down
+    let next = code_zero
+  end
+  if $step = trial_up
+    let start = trial_up
+    let next = trial_down
+  end
+  if $step = trial_down
+    let start = trial_down
+    let next = stop
+  end
+  let before = next - 0.5u
+  let late = start + 4u
+  meas tran level avg iramp from=$&before to=$&next
+  let error = 100 * abs(iramp - level) / level
+  let last = 0
+  meas tran last when error=0.02 cross=last from=$&start to=$&next
+  meas tran level_late find iramp at=$&late
+  let late_pct = 100 * (level_late - level) / level
+  if last > start
+    let settle_us = (last - start) * 1e6
+    echo "{$step}_settle_us = $&settle_us"
+  end
+  if $step <> powerup
+    echo "{$step}_error_pct = $&late_pct"
+  end
+end
 .endc
 .end
