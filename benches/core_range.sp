@@ -35,7 +35,9 @@ rchgb chgb_drive chgb 1k
 * ramp held at its mean
 vramp ramp 0 0.55
 
-xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 lo_core
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
+.include $ROOT/circuits/lo_sum_amp.sp
+xsum_amp sum mirror_drain pgate pgate vbn vdd 0 lo_sum_amp
 
 * gate loads standing in for the bias users
 xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u

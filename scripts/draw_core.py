@@ -15,43 +15,34 @@ reference_cascode nmos 20u    0.5u  iref           vcn            vbn
 gate_resistor    rppd  1u     4u    iref           vcn
 bias_sink        nmos  10u    34u   vcp            vbn            vss
 bias_diode       pmos  2u     8u    vcp            vcp            vdd
-regulator_tail   nmos  20u    34u   regulator_tail vbn            vss
-regulator_sense  nmos  4u     2u    regulator_mirror sum          regulator_tail
-regulator_reference nmos 4u   2u    pgate          mirror_drain   regulator_tail
-regulator_diode  pmos  4u     1u    regulator_mirror regulator_mirror vdd
-regulator_load   pmos  4u     1u    pgate          regulator_mirror vdd
-regulator_miller cmim  14u    14u   pgate          sum
 base1            nmos  77u    34u   base_drain     vbn            vss
 base2            nmos  77u    34u   base_drain     vbn            vss
 base3            nmos  77u    34u   base_drain     vbn            vss
 base_cascode     nmos  60u    2u    sum            vcn            base_drain
-switch9          nmos  16u    0.13u switch9        code9          unit9
-switch8          nmos  8u     0.13u switch8        code8          unit8
-switch7          nmos  4u     0.13u switch7        code7          unit7
-switch6          nmos  2u     0.13u switch6        code6          unit6
-switch5          nmos  1u     0.13u switch5        code5          unit5
-switch4          nmos  0.5u   0.13u switch4        code4          unit4
-switch3          nmos  0.5u   0.13u switch3        code3          unit3
-switch2          nmos  0.5u   0.13u switch2        code2          unit2
-switch1          nmos  0.5u   0.13u switch1        code1          unit1
-switch0          nmos  0.5u   0.13u switch0        code0          unit0
-cascode9         nmos  32u    2u    sum            vcn            switch9
-cascode8         nmos  16u    2u    sum            vcn            switch8
-cascode7         nmos  8u     2u    sum            vcn            switch7
-cascode6         nmos  4u     2u    sum            vcn            switch6
-cascode5         nmos  2u     2u    sum            vcn            switch5
-cascode4         nmos  1u     2u    sum            vcn            switch4
-cascode3         nmos  0.5u   2u    sum            vcn            switch3
-cascode2         nmos  0.3u   2u    sum            vcn            switch2
-cascode1         nmos  0.2u   2u    sum            vcn            switch1
-cascode0         nmos  0.15u  2u    sum            vcn            switch0
-turn_diode       pmos  2u     2u    fine_pgate     fine_pgate     vdd
-turn_source      pmos  2u     2u    fine_gate      fine_pgate     vdd
-fine_diode       nmos  7.75u  34u   fine_gate      fine_gate      vss
-fine3            nmos  4u     34u   unit3          fine_gate      vss
-fine2            nmos  2u     34u   unit2          fine_gate      vss
-fine1            nmos  1u     34u   unit1          fine_gate      vss
-fine0            nmos  0.5u   34u   unit0          fine_gate      vss
+array_cascode    nmos  60u    2u    sum            vcn            array
+switch9          nmos  16u    0.13u array          code9          unit9
+switch8          nmos  8u     0.13u array          code8          unit8
+switch7          nmos  4u     0.13u array          code7          unit7
+switch6          nmos  2u     0.13u array          code6          unit6
+switch5          nmos  1u     0.13u array          code5          unit5
+switch4          nmos  0.5u   0.13u array          code4          unit4
+switch3          nmos  0.5u   0.13u array          code3          unit3
+switch2          nmos  0.5u   0.13u array          code2          unit2
+switch1          nmos  0.5u   0.13u array          code1          unit1
+switch0          nmos  0.5u   0.13u array          code0          unit0
+dump9            pmos  4u     0.13u unit9          code9          vdd
+dump8            pmos  2u     0.13u unit8          code8          vdd
+dump7            pmos  1u     0.13u unit7          code7          vdd
+dump6            pmos  0.5u   0.13u unit6          code6          vdd
+dump5            pmos  0.3u   0.13u unit5          code5          vdd
+dump4            pmos  0.3u   0.13u unit4          code4          vdd
+dump3            pmos  0.3u   0.13u unit3          code3          vdd
+dump2            pmos  0.3u   0.13u unit2          code2          vdd
+dump1            pmos  0.3u   0.13u unit1          code1          vdd
+dump0            pmos  0.3u   0.13u unit0          code0          vdd
+feed_cascode     nmos  2u     2u    fine_pgate     vcn            fine_feed
+turn_diode       pmos  4u     8u    fine_pgate     fine_pgate     vdd
+turn_source      pmos  4u     8u    fine_gate      fine_pgate     vdd
 sum_source1      pmos  20u    0.5u  sum_mid        pgate          vdd
 sum_source2      pmos  20u    0.5u  sum_mid        pgate          vdd
 sum_source3      pmos  20u    0.5u  sum_mid        pgate          vdd
@@ -75,6 +66,12 @@ steer_discharge  nmos  4u     0.13u discharge_ramp chgb           steer_common
 steer_discharge_dump nmos 4u  0.13u discharge_dump chg            steer_common
 discharge_cascode nmos 20u    0.5u  ramp           discharge_bias discharge_ramp
 discharge_cascode_dump nmos 20u 0.5u vdd           discharge_bias discharge_dump
+cancel9          cmim  9.3u   9.3u  code9          vbn
+cancel8          cmim  6.58u  6.58u code8          vbn
+cancel7          cmim  4.65u  4.65u code7          vbn
+cancel6          cmim  3.28u  3.28u code6          vbn
+cancel5          cmim  2.32u  2.32u code5          vbn
+cancel4          cmim  1.64u  1.64u code4          vbn
 ramp_cap1        cmim  18.26u 18.26u ramp          vss
 ramp_cap2        cmim  18.26u 18.26u ramp          vss
 ramp_cap3        cmim  18.26u 18.26u ramp          vss
@@ -90,7 +87,16 @@ UNIT_NETS = {
     "6": "unit6 vbn vss",
     "5": "unit5 vbn vss",
     "4": "unit4 vbn vss",
-    "f": "fine_pgate vbn vss",
+    "f": "fine_feed vbn vss",
+    "d": "fine_gate fine_gate vss",
+    "a": "unit3 fine_gate vss",
+    "b": "unit2 fine_gate vss",
+    "c": "unit1 fine_gate fine1_1",
+    "e": "fine1_1 fine_gate vss",
+    "g": "unit0 fine_gate fine0_1",
+    "h": "fine0_1 fine_gate fine0_2",
+    "i": "fine0_2 fine_gate fine0_3",
+    "j": "fine0_3 fine_gate vss",
 }
 ARRAY = """
 9999
@@ -100,8 +106,12 @@ ARRAY = """
 9889
 8998
 9779
+cgh.
+dabd
 6456
 6f56
+d.ad
+.ije
 9779
 8998
 9889
@@ -112,24 +122,24 @@ ARRAY = """
 """
 
 # placement, bottom to top: rows of the array's lower half, the centre band, its upper half, then the periphery
-CENTRE = [["bias_sink", "reference", "regulator_tail"], ["base1", "base2", "base3"]]
+CENTRE = [["bias_sink", "reference"], ["base1", "base2", "base3"]]
 PERIPHERY = [
     ("n", ["switch9", "switch8", "switch7", "switch6", "switch5", "switch4",
            "switch3", "switch2", "switch1", "switch0"]),
-    ("n", ["cascode9", "cascode8", "cascode7", "cascode6", "cascode5", "cascode4",
-           "cascode3", "cascode2", "cascode1", "cascode0", "base_cascode", "reference_cascode"]),
-    ("n", ["fine3", "fine2", "fine_diode", "fine1", "fine0"]),
+    ("vdd", ["dump9", "dump8", "dump7", "dump6", "dump5", "dump4", "dump3", "dump2", "dump1", "dump0"]),
+    ("n", ["array_cascode", "base_cascode", "reference_cascode", "feed_cascode"]),
     ("n", ["discharge_diode_cascode", "discharge_diode", "discharge_source", "steer_discharge", "steer_discharge_dump",
-           "discharge_cascode", "discharge_cascode_dump", "regulator_sense", "regulator_reference"]),
+           "discharge_cascode", "discharge_cascode_dump"]),
     ("r", ["gate_resistor", "mirror_resistor", "discharge_resistor"]),
-    ("vdd", ["bias_diode", "turn_diode", "turn_source", "regulator_diode", "regulator_load"]),
+    ("vdd", ["bias_diode", "turn_diode", "turn_source"]),
     ("vdd", ["sum_source1", "charge_source", "sum_source2", "sum_source3", "mirror_source", "sum_source4"]),
     ("vdd", ["sum_cascode1", "charge_cascode", "sum_cascode2", "sum_cascode3", "mirror_cascode", "sum_cascode4"]),
     ("charge_top", ["steer_charge", "steer_charge_dump"]),
-    ("c", ["ramp_cap1", "ramp_cap2", "ramp_cap3", "ramp_cap4", "regulator_miller"]),
+    ("c", ["cancel9", "cancel8", "cancel7", "cancel6", "cancel5", "cancel4"]),
+    ("c", ["ramp_cap1", "ramp_cap2", "ramp_cap3", "ramp_cap4"]),
 ]
 
-PORTS = ["iref"] + [f"code{bit}" for bit in range(10)] + ["chg", "chgb", "ramp", "vbn", "vcn", "vdd", "vss"]
+PORTS = ["iref"] + [f"code{bit}" for bit in range(10)] + ["chg", "chgb", "ramp", "vbn", "vcn", "vdd", "vss", "sum", "pgate", "mirror_drain"]
 
 # geometry in um
 UNIT_GAP = 2.0       # between array units
@@ -253,8 +263,8 @@ def draw_rppd(device, x, y):
 def draw_cmim(device, x, y, mirrored):
     cell = pcell("cmim", w=device["w"], l=device["l"])
     side = um(device["w"])
-    # tabs stand 4.2 um out on one side: the top plate's island above the bottom plate's tab
-    ox = x + (0.6 if mirrored else 4.2)
+    # the top plate leaves on a topmetal1 tab to a metal5 island on one side, the bottom plate on a metal5 tab on the other
+    ox = x + (3.2 if mirrored else 4.2)
     oy = y + 0.6
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(ox, oy)))
 
@@ -262,14 +272,18 @@ def draw_cmim(device, x, y, mirrored):
         return ox + side - u if mirrored else ox + u
 
     top_net, bottom_net = device["nets"]
-    island_x, bottom_x = at(-2.2), at(-1.2)
-    island_y, bottom_y = oy + side - 4.0, oy + 3.0
-    box("topmetal1", at(-4.2), island_y - 1.0, at(2.31), island_y + 1.0)
-    box("metal5", at(-3.0), island_y - 0.8, at(-1.4), island_y + 0.8)
-    square("topvia1", island_x, island_y, 0.21)
-    box("metal5", at(-3.2), bottom_y - 1.0, at(-0.6), bottom_y + 1.0)
-    terminals = [(top_net, island_x, island_y, "metal5"), (bottom_net, bottom_x, bottom_y, "metal5")]
-    return terminals, x + side + 4.8, oy + side + 0.6, None
+    middle = oy + side / 2
+    if side < 6.0:
+        # a small top plate is narrower than topmetal1's 1.64 um minimum, so the tab covers all of it
+        plate = region_box(cell, "topmetal1")
+        box("topmetal1", at(-4.2), min(middle - 1.0, oy + plate.bottom), at(plate.right), max(middle + 1.0, oy + plate.top))
+    else:
+        box("topmetal1", at(-4.2), middle - 1.0, at(2.31), middle + 1.0)
+    box("metal5", at(-3.0), middle - 0.8, at(-1.4), middle + 0.8)
+    square("topvia1", at(-2.2), middle, 0.21)
+    box("metal5", at(side + 0.6), middle - 1.0, at(side + 3.2), middle + 1.0)
+    terminals = [(top_net, at(-2.2), middle, "metal5"), (bottom_net, at(side + 2.2), middle, "metal5")]
+    return terminals, x + side + 7.4, oy + max(side, 1.4) + 0.6, None
 
 
 def via_up(x, y, start):
@@ -331,7 +345,7 @@ for kind, names in rows:
         elif device["model"] == "rppd":
             found, right, height_top, _ = draw_rppd(device, x, device_y)
         else:
-            found, right, height_top, _ = draw_cmim(device, x, device_y, position >= 2)
+            found, right, height_top, _ = draw_cmim(device, x, device_y, position >= len(names) // 2)
         terminals.extend(found)
         top_y = max(top_y, height_top)
         gap = UNIT_GAP * 4 if kind == "centre" else UNIT_GAP if kind == "array" else GAP
