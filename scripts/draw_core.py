@@ -7,14 +7,15 @@ sys.path[0:0] = [os.path.join(kit, "python"), os.path.join(kit, "python", "pycel
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-# device sizes: name, model, w, l, drain, gate, source (resistors and capacitors: two nets)
+# device sizes: name, model, w, l, drain, gate, source (resistors and capacitors: two nets);
+# a schematic device of several fingers is listed here once for each finger
 UNIT = ("10u", "84u")
 DEVICES = """
 reference        nmos  40u    34u   vbn            vbn            vss
 reference_cascode nmos 20u    0.5u  iref           vcn            vbn
 gate_resistor    rppd  1u     4u    iref           vcn
-bias_sink        nmos  10u    34u   vcp            vbn            vss
-bias_diode       pmos  2u     8u    vcp            vcp            vdd
+bias_sink        nmos  40u    34u   vcp            vbn            vss
+bias_diode       pmos  1u     0.3u  vcp            vcp            vdd
 base1            nmos  77u    34u   base_drain     vbn            vss
 base2            nmos  77u    34u   base_drain     vbn            vss
 base3            nmos  77u    34u   base_drain     vbn            vss
@@ -53,19 +54,20 @@ sum_cascode1     pmos  20u    0.3u  sum            vcp            sum_mid
 sum_cascode2     pmos  20u    0.3u  sum            vcp            sum_mid
 sum_cascode3     pmos  20u    0.3u  sum            vcp            sum_mid
 sum_cascode4     pmos  20u    0.3u  sum            vcp            sum_mid
-charge_cascode   pmos  20u    0.3u  charge_top     vcp            charge_mid
+charge_cascode   pmos  20u    0.3u  ramp           vcp            charge_mid
 mirror_cascode   pmos  20u    0.3u  mirror_drain   vcp            mirror_mid
-steer_charge     pmos  4u     0.13u ramp           chgb           charge_top
-steer_charge_dump pmos 4u     0.13u vss            chg            charge_top
 mirror_resistor  rppd  1u     16u   mirror_drain   discharge_bias
 discharge_resistor rppd 1u    30u   discharge_bias discharge_gate
 discharge_diode  nmos  20u    4u    discharge_mid  discharge_gate vss
 discharge_diode_cascode nmos 20u 0.5u discharge_gate discharge_bias discharge_mid
-discharge_source nmos  20u    4u    steer_common   discharge_gate vss
-steer_discharge  nmos  4u     0.13u discharge_ramp chgb           steer_common
-steer_discharge_dump nmos 4u  0.13u discharge_dump chg            steer_common
-discharge_cascode nmos 20u    0.5u  ramp           discharge_bias discharge_ramp
-discharge_cascode_dump nmos 20u 0.5u vdd           discharge_bias discharge_dump
+discharge_source1 nmos 20u    4u    steer_common   discharge_gate vss
+discharge_source2 nmos 20u    4u    steer_common   discharge_gate vss
+steer_discharge  nmos  8u     0.13u discharge_ramp chgb           steer_common
+steer_discharge_dump nmos 8u  0.13u discharge_dump chg            steer_common
+discharge_cascode1 nmos 20u   0.5u  ramp           discharge_bias discharge_ramp
+discharge_cascode2 nmos 20u   0.5u  ramp           discharge_bias discharge_ramp
+discharge_cascode_dump1 nmos 20u 0.5u vdd          discharge_bias discharge_dump
+discharge_cascode_dump2 nmos 20u 0.5u vdd          discharge_bias discharge_dump
 cancel9          cmim  9.3u   9.3u  code9          vbn
 cancel8          cmim  6.58u  6.58u code8          vbn
 cancel7          cmim  4.65u  4.65u code7          vbn
@@ -128,18 +130,19 @@ PERIPHERY = [
            "switch3", "switch2", "switch1", "switch0"]),
     ("vdd", ["dump9", "dump8", "dump7", "dump6", "dump5", "dump4", "dump3", "dump2", "dump1", "dump0"]),
     ("n", ["array_cascode", "base_cascode", "reference_cascode", "feed_cascode"]),
-    ("n", ["discharge_diode_cascode", "discharge_diode", "discharge_source", "steer_discharge", "steer_discharge_dump",
-           "discharge_cascode", "discharge_cascode_dump"]),
+    ("n", ["discharge_diode_cascode", "discharge_source1", "discharge_diode", "discharge_source2",
+           "steer_discharge", "steer_discharge_dump", "discharge_cascode1", "discharge_cascode_dump1",
+           "discharge_cascode_dump2", "discharge_cascode2"]),
     ("r", ["gate_resistor", "mirror_resistor", "discharge_resistor"]),
     ("vdd", ["bias_diode", "turn_diode", "turn_source"]),
     ("vdd", ["sum_source1", "charge_source", "sum_source2", "sum_source3", "mirror_source", "sum_source4"]),
     ("vdd", ["sum_cascode1", "charge_cascode", "sum_cascode2", "sum_cascode3", "mirror_cascode", "sum_cascode4"]),
-    ("charge_top", ["steer_charge", "steer_charge_dump"]),
     ("c", ["cancel9", "cancel8", "cancel7", "cancel6", "cancel5", "cancel4"]),
     ("c", ["ramp_cap1", "ramp_cap2", "ramp_cap3", "ramp_cap4"]),
 ]
 
-PORTS = ["iref"] + [f"code{bit}" for bit in range(10)] + ["chg", "chgb", "ramp", "vbn", "vcn", "vdd", "vss", "sum", "pgate", "mirror_drain"]
+PORTS = (["iref"] + [f"code{bit}" for bit in range(10)]
+         + ["chg", "chgb", "ramp", "vbn", "vcn", "vdd", "vss", "sum", "pgate", "mirror_drain"])
 
 # geometry in um
 UNIT_GAP = 2.0       # between array units
@@ -323,8 +326,9 @@ well_boxes = []
 array_activ = []
 y = 2.0
 for kind, names in rows:
-    tie = {"array": "p", "centre": "p", "n": "p", "vdd": "n", "charge_top": "n"}.get(kind)
-    well_net = kind if kind in ("vdd", "charge_top") else None
+    # a row kind that names a net is a pmos row in a well on that net
+    well_net = None if kind in ("array", "centre", "n", "r", "c") else kind
+    tie = "n" if well_net else {"array": "p", "centre": "p", "n": "p"}.get(kind)
     row_bottom = y
     device_y = y + (1.0 + TIE_GAP if tie else 0.5)
     if kind == "centre":

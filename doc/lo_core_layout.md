@@ -9,14 +9,13 @@ The rows run from the bottom of the cell to its top.
 | Region | Devices | Arrangement |
 |---|---|---|
 | unit array | the 63 coarse units of bits 4 to 9, the fine feed unit and the 13 fine units (10 µm × 84 µm each) | 4 columns by 20 rows about the centre band; bits 5 to 9, the fine diode and bit 3 lie in pairs mirrored through the centre (bits 6 to 9 and the fine diode also in both axes), the single units of bit 4, bit 2 and the feed sit in the six rows next to the centre with the two series chains, and three places stay empty |
-| centre band | reference diode, bias sink, the three base devices | at the centroid of the array, between its 10th and 11th rows |
+| centre band | reference diode and bias sink (both 40 µm × 34 µm), the three base devices | at the centroid of the array, between its 10th and 11th rows |
 | dummy ring | floating GatPoly, 0.5 µm wide, 0.6 µm beside the outer units' diffusion | round the array; it crosses no diffusion and forms no transistor |
 | switch rows | the ten bit switches, the ten dump PMOS | one NMOS row, and one PMOS row in a vdd well |
 | cascodes | array, base, reference and feed cascodes | one NMOS row |
-| discharge | discharge diode beside the discharge source, its cascode, the steering pair and the two cascodes | one NMOS row |
+| discharge | the discharge diode between the two discharge sources, the diode cascode, the steering pair and the two cascodes (two fingers each, the dump cascode between the ramp cascode's) | one NMOS row |
 | resistors | gate, mirror and discharge rppd | one row |
-| PMOS | bias diode and the turn-around; the sum mirror sources and then its cascodes as S C S S M S (S sum, C charge, M mirror) | three rows in one vdd well each |
-| charge steering | the steering pair | its own NWell on charge_top |
+| PMOS | bias diode and the turn-around; the sum mirror sources and then its cascodes as S C S S M S (S sum, C charge, M mirror) | three rows, each in its own vdd well |
 | code line capacitors | the six cap_cmim from code4..code9 to vbn | one row |
 | ramp capacitor | four 18.26 µm cap_cmim parts | one row at the top, the right two mirrored, so the four are symmetric about the row's centre |
 
@@ -37,21 +36,21 @@ The figures below come from `signoff run signoff/lo_core.toml` on this layout, e
 | Item | Result |
 |---|---|
 | DRC, kit deck (density and antenna rules not run) | no violation |
-| LVS | 137 devices and 21 ports match |
-| MOS devices, fingers counted | 130, the same as the schematic |
-| size | 404.1 µm × 817.1 µm |
-| lo_core.area_um2 | 330 178 |
-| lo_core.wiring_fF | 12 070 |
-| wiring capacitance on ramp | 80 fF |
+| LVS | 136 devices and 21 ports match |
+| MOS devices, fingers counted | 131, the same as the schematic |
+| size | 404.1 µm × 802.6 µm |
+| lo_core.area_um2 | 324 319 |
+| lo_core.wiring_fF | 12 137 |
+| wiring capacitance on ramp | 88 fF |
 | planted fault array_unit_wrong_bit | caught by LVS (bit 9 W = 330 µm against 320 µm) |
 
 | core_range, extracted | tt | slow | fast |
 |---|---|---|---|
-| ramp current at code 0 | 16.23 µA | 16.79 µA | 15.03 µA |
-| ramp current at code 1023 | 29.18 µA | 29.78 µA | 28.22 µA |
-| current_ratio (core_trim_ratio, at least 1.65) | 1.798 | 1.773 | 1.878 |
+| ramp current at code 0 | 16.23 µA | 16.82 µA | 15.02 µA |
+| ramp current at code 1023 | 29.33 µA | 30.27 µA | 28.24 µA |
+| current_ratio (core_trim_ratio, at least 1.65) | 1.808 | 1.800 | 1.880 |
 
-Most of the wiring capacitance is not wiring. The kit's Magic extraction counts the poly area of every gate as poly-to-substrate capacitance (87 aF/µm², transistors included), so the 84 µm gates put 6.90 pF between vbn and vss and 1.30 pF between fine_gate and vss into the extracted netlist, on top of the gate capacitance that the device models already carry. Both are bias lines that sit at DC.
+Most of the wiring capacitance is not wiring. The kit's Magic extraction counts the poly area of every gate as poly-to-substrate capacitance (87 aF/µm², transistors included), so the 84 µm gates put 6.99 pF between vbn and vss and 1.30 pF between fine_gate and vss into the extracted netlist, on top of the gate capacitance that the device models already carry. Both are bias lines that sit at DC.
 
 ## Changing the layout
 
