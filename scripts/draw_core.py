@@ -321,7 +321,7 @@ for index, text in enumerate(array_rows):
         rows.extend(("centre", names) for names in CENTRE)
 rows.extend(PERIPHERY)
 
-channels = []     # per row: {net: [x, ...]}, the channel's y, and tie positions
+channels = []     # per row: its kind, its terminals and the y of each net's track
 well_boxes = []
 array_activ = []
 y = 2.0
