@@ -1,4 +1,7 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 SIGNOFF ?= signoff
 CONFIG = signoff/lo.toml
 CORNER ?= tt
@@ -6,7 +9,7 @@ REVIEW = core_dc core_step code_settle sum_amp_start steer_op ladder_dc comp_del
 CROSSING_BENCHES = core_dc steer_op ladder_dc comp_delay comp_push reg_line stab latch_drive osc
 CROSSINGS = slow,fast_hot_low,slow_hot_low,typical_hot_low,fast_cold_high,fast_passives_slow,slow_passives_fast
 
-.PHONY: setup run test bench review crossings trim-mismatch clean
+.PHONY: setup run test bench review layout crossings trim-mismatch clean
 
 setup: build/setup.stamp
 
@@ -19,9 +22,18 @@ run: setup
 	$(SIGNOFF) sim $(CONFIG) wave --corner tt
 	$(PYTHON) scripts/plot_wave.py build/signoff/lo.sim.wave/spec/wave/tt doc/lo_wave.png
 
-test: setup
+layout: build/gds/lo_core.gds doc/lo_core_layout.png
+
+build/gds/lo_core.gds: scripts/draw_core.py
+	$(KLAYOUT_PYTHON) scripts/draw_core.py
+
+doc/lo_core_layout.png: build/gds/lo_core.gds scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/lo_core.gds $@
+
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/lo_core.toml
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
