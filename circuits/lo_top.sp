@@ -9,18 +9,21 @@ xlatch s r q qb chg chgb vloop vss lo_latch
 xreg vref vbn vloop feedback feedback vdd vss lo_reg
 xbuffer q lo vdd vss lo_buffer
 
-* estimated wire loads
-* ramp wiring to both comparator inputs, 0.1 pF as in the frequency plan
-cwire_ramp ramp vss 100f
+* estimated wire loads between the blocks
+* lo_core's own wiring, 88 ff of it on the ramp, comes from its extraction; these are the routes outside it
+cwire_ramp ramp vss 20f
 cwire_vh vh vss 20f
 cwire_vl vl vss 20f
 cwire_s s vss 10f
 cwire_r r vss 10f
-cwire_chg chg vss 30f
-cwire_chgb chgb vss 30f
+cwire_chg chg vss 20f
+cwire_chgb chgb vss 20f
 cwire_q q vss 10f
 cwire_qb qb vss 5f
 cwire_vbn vbn vss 50f
 cwire_vcn vcn vss 30f
 cwire_vbp vbp vss 30f
+cwire_sum sum vss 10f
+cwire_pgate pgate vss 10f
+cwire_mirror_drain mirror_drain vss 10f
 .ends
