@@ -43,13 +43,13 @@ bench: setup
 review: setup
 	@for bench in $(REVIEW); do \
 	  for corner in tt slow fast; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; \
 	  done; \
 	done
 
 crossings: setup
 	@for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --schematic --out build/crossings/$$bench || exit 1; \
 	done
 
 trim-mismatch: setup

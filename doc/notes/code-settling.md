@@ -36,3 +36,5 @@ The settled frequencies are 9.6923 and 9.6961 MHz at tt, 8.9409 and 8.9455 MHz a
 | power-up | 400 reference cycles (100 µs) after the first LO edges |
 
 The power-up wait is taken from the ramp current in core_step, whose slowest corner (fast) settles 61.7 µs after the supply ramp begins, because a whole-LO power-up run to 0.02 % takes about 70 CPU-minutes a corner and was not run. The LO period is the ramp time plus the comparator delays, so the frequency error is no larger than the ramp current's error as long as the comparator delays, whose tails also hang on vbn, settle with it.
+
+These runs were made before lo_comp_high grew to eight tail units on vbn and before the core was drawn, whose extraction adds about 7 pF on vbn. A larger vbn capacitance makes a residual kick smaller and its recovery slower; code_settle and core_step have not been run on the present circuit, so the waits above stand until they are.

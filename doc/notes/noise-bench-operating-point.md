@@ -4,4 +4,4 @@ The noise estimate is to take the ramp slopes and the frequency from a transient
 
 Cause: not settled. The same LO converges from the same .ic in osc and push, so the stand-alone comparators biased near their trip points, or the DC operating point of the free-running loop, are the suspects.
 
-Fix: open. benches/noise.sp still uses the plan's slope and frequency and biases lo_comp_high at 0.8 V. The next attempt is to take the slopes and frequency from a transient with the comparators' stand-ins left out and the DC sweeps and .noise in a second circuit of the same run.
+Fix: the noise bench is a command bench (scripts/phase_noise.py) that runs two decks with the corner's models and cells. The first is a transient of the whole LO from .ic, which gives the frequency and the ramp slope over the last 60 mV before each threshold. The second holds only the two comparators with their stand-ins, finds each trip point by a DC sweep and runs .noise there. The script refers each comparator's noise through its own slope. At tt it gives −71.8 dBc/Hz at 9.69 MHz, with trip points 5.8 and 6.7 mV early and input noise of 373 and 258 µV (noise, schematic).
