@@ -5,7 +5,7 @@ lo pushing at code 512 over 1.08 to 1.32 V
 
 .ic v(xtop.ramp)=0.32 v(xtop.q)=0.9 v(xtop.qb)=0
 
-.tran 20p 3.0u
+.tran 50p 3.0u
 .control
 set num_threads=1
 save v(lo)
