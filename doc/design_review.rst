@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the LO was read against the specification before any circuit was drawn, and again later by a second reading. Each finding below is a failing case worked through the plan, with its severity, the fix that the design carries (or the reason for none), and the run that covers it. The block runs (core_dc, core_step, steer_op, ladder_dc, comp_delay, comp_push, reg_line and latch_drive) are the benches of ``benches/review/``, run by ``make review`` at tt, slow and fast; the figures below come from one such run on the schematic, at the same circuits as the README's results. A row marked open is listed in ``signoff/pending``.
+The plan of the LO was read against the specification before any circuit was drawn, again later by a second reading, and a third time against the first circuit. Each finding below is a failing case, with its severity, the fix that the design carries (or the reason for none), and the run that covers it. The block runs are the benches of ``benches/review/``, run by ``make review`` at tt, slow and fast on the schematic. The figures in the first two tables come from such a run on the first circuit and describe it, not the present one; the third table, the crossings and the mismatch runs give the present circuits, each figure with its run. A row marked open is listed in ``signoff/pending``.
 
 First reading
 -------------
@@ -94,3 +94,143 @@ Second reading
      - high
      - The PMOS load currents are mirrored into a node referred to ground that drives the first vloop inverter, so its active edge does not depend on vdd; the comparator has both vdd and vloop ports.
      - comp_delay: lo_comp_high's delay moves 11.3, 13.7 and 13.8 ps at tt, slow and fast; its static trip point moves 0.33 to 0.73 mV, which that delay already contains (design note on the trip point)
+
+Review of the first circuit
+---------------------------
+
+Nine repairs came from reading the first circuit's netlists, benches and notes at limits and mode changes. "CI" below is the ``signoff run`` of ``signoff/lo.toml`` that the README's results name, with lo_core extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run that shows it
+   * - Pushing at 125 °C and 1.08 V: the charge source, its cascode and the PMOS steering switch shared about 0.22 V at the ramp top, and push read 1.84 %/V at fast. The shortfall follows temperature, so ss and tt at 125 °C are as bad.
+     - high
+     - No switch in the charge path: the charge source feeds the ramp all the time and the discharge side sinks twice its current. The PMOS cascode bias has the cascodes' length, so the sources sit at 0.10 to 0.15 V and the cascodes keep the rest (design note Pushing at 125 °C and 1.08 V).
+     - push (CI, extracted core): 0.80, 0.50 and 0.82 %/V at tt, slow and fast. push at ss and tt at 125 °C (``make crossings`` corners slow_hot_low and typical_hot_low, schematic): 0.71 %/V at ss and 0.46 %/V at tt, both at 125 °C. steer_op (schematic): charge cascode Vds 0.27, 0.17 and 0.36 V at a ramp of 0.81 V at tt, slow and fast, 98.2 to 99.5 % of the mid-ramp current
+   * - Carry gaps: the fine devices were narrower than the coarse units, and the 15 to 16 step was 37.6 to 58 nA against a 12.9 nA LSB.
+     - high
+     - The fine diode and bits are coarse units (four in parallel for the diode, two, one, two in series and four in series for bits 3 to 0), and every bit joins one shared array cascode (design note Carry steps).
+     - core_dc (schematic): steps 15/16, 255/256 and 511/512 of 0.61, 0.67 and 0.70 LSB at tt, 0.64, 0.84 and 0.91 at slow, 0.57, 0.81 and 0.88 at fast; 0.36 to 1.14 LSB over the six seeds at tt
+   * - Code settling: after bit 9 switched, the ramp current was 9 to 13 % off 1.6 µs later, because the units of an off bit left saturation and their channel charge kicked vbn, which only the 10 µA diode drives.
+     - high
+     - An off bit dumps its current to vdd through a small PMOS, so its units stay saturated; a cap_cmim from each coarse code line returns the drains' overlap charge to vbn. Waits for lo_cal: 4 µs after a code change, 100 µs after the first LO edges (design note on code settling).
+     - code_settle (whole LO, schematic, before the base source was widened): within 0.0005 % 4 µs after 511 to 512 and back at tt, slow and fast. code_settle was not run again on the present circuit, whose larger lo_comp_high (eight tail units) and extracted core add capacitance on vbn. core_step (schematic): power-up to 0.02 % in 36 to 62 µs
+   * - Sum-node loop: the amplifier that holds lo_core's sum node had no stability or start-up run.
+     - high
+     - The amplifier and its Miller capacitor are the leaf lo_sum_amp, whose output and capacitor plate are separate ports, so core_stab breaks the loop where all its paths pass. The Miller capacitor is 1 pF (design notes on the core loop).
+     - core_stab (CI, extracted core), worse of codes 0 and 1023: 71.1, 69.8 and 58.6° at tt, slow and fast. sum_amp_start (schematic, slow, code 1023): the inputs are within 20 mV 5.1 µs after the supply ramp starts
+   * - The stab bench forced the sense gate through 1 F, so the pole of the 300 kΩ sense resistor sat outside the measured loop and the margin read 12 to 15° high; a load with no 0 dB crossing went unnoticed.
+     - medium
+     - The sense resistor is gone; lo_reg's divider tap and gate are ports that lo_top joins, and stab breaks the loop between them and prints a margin only when all three loads cross (design note on lo_reg's stability run).
+     - stab (CI): 81.6, 83.0 and 81.3° at tt, slow and fast; 80.4 to 83.0° at slow and the six crossings (schematic)
+   * - Comparator offsets of 10 to 18 mV over two samples, and a σ of 2.7 % for the frequency at code 512.
+     - high
+     - Larger pairs, loads and mirrors at four times the current in lo_comp_high and three times in lo_comp_low (design note Comparator offsets under mismatch).
+     - comp_delay over six seeds (schematic): σ of the trip point 2.61 mV (lo_comp_high) and 2.03 mV (lo_comp_low) at tt, 2.81 and 2.03 mV at slow. duty (CI): 48.1 to 50.8 % over six seeds at each corner
+   * - The noise bench used the plan's slope and f0 at every corner and biased lo_comp_high off its trip point.
+     - medium
+     - A command bench runs a transient of the whole LO for f0 and each threshold's slope, and a comparator deck that finds each trip point by a DC sweep and runs .noise there (design note on the noise bench).
+     - noise (CI, estimate): −71.7, −73.2 and −69.5 dBc/Hz at tt, slow and fast
+   * - Bench windows: start-up ran 5 µs while slow started at 4.7 µs, and duty could not measure below about 8.2 MHz.
+     - medium
+     - startup runs 12 µs; duty runs 1.5 µs, five periods after 0.3 µs down to 6 MHz.
+     - startup (CI): 3.85, 4.50 and 1.82 µs at tt, slow and fast
+   * - MOS decoupling was simulated quasi-static, without the channel resistance of its 40 and 60 µm channels.
+     - medium
+     - Both decouplings are cap_cmim of the same value (design note MOS decoupling lost its effect at the LO's edges).
+     - rail_dip (whole LO, schematic, tt): with the kit's non-quasi-static MOS model vloop dipped 28.4 mV at a turn-around and the buffer rail 67 mV; with cap_cmim 9.7 and 5.8 mV
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench, and osc, at corners that the specification's ranges allow beyond tt, slow and fast: ff at 125 °C and 1.08 V (fast_hot_low), ss at 125 °C and 1.08 V (slow_hot_low), tt at 125 °C and 1.08 V (typical_hot_low), ff at −40 °C and 1.32 V (fast_cold_high), ff at 1.32 V and 125 °C with resistors and capacitors at wcs (fast_passives_slow), and ss at 1.08 V and −40 °C with them at bcs (slow_passives_fast). The corners are defined in ``benches/crossings.toml``, outside ``signoff/``, and every figure below is from the schematic. core_dc gives the 511 to 512 step and the charge and discharge currents at the ramp's top (0.84 V) and bottom (0.26 V) against mid-ramp; comp_push gives the delay from each threshold to the steering edge and its change over 1.08 to 1.32 V; reg_line, stab and latch_drive come from a run before lo_core was reworked, since they do not include it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 20 20 16
+
+   * - Corner
+     - 511 to 512 (LSB)
+     - top, bottom (%)
+     - to chgb, to chg (ns); change (ps)
+     - vloop line (mV), lo_reg margin (°), buffer rail drop (mV)
+     - osc (MHz)
+   * - slow
+     - 0.91
+     - 97.8, 97.8
+     - 2.02, 2.54; 38.9, 13.9
+     - 0.18, 83.0, 42.0
+     - 9.36
+   * - fast_hot_low
+     - 0.91
+     - 97.7, 93.7
+     - 1.01, 1.69; 20.3, 15.8
+     - 0.29, 80.4, 37.0
+     - 10.63
+   * - slow_hot_low
+     - 0.70
+     - 97.3, 92.3
+     - 1.42, 2.52; 82.8, 3.1
+     - 0.35, 82.2, 43.2
+     - 9.10
+   * - typical_hot_low
+     - 0.66
+     - 97.5, 93.0
+     - 1.17, 2.04; 49.0, 7.4
+     - 0.30, 81.2, 39.8
+     - 9.87
+   * - fast_cold_high
+     - 0.68
+     - 99.1, 98.3
+     - 1.49, 1.86; 41.1, 19.4
+     - 0.20, 80.7, 43.9
+     - 11.05
+   * - fast_passives_slow
+     - 0.89
+     - 99.5, 93.9
+     - 1.02, 1.68; 20.3, 15.8
+     - 0.29, 81.2, 60.9
+     - 9.04
+   * - slow_passives_fast
+     - 0.92
+     - 97.8, 97.7
+     - 2.02, 2.54; 38.9, 13.9
+     - 0.19, 82.5, 34.6
+     - 11.04
+
+Every block works at every crossing. Two figures miss a budget of the plan there, and neither is a row. At 125 °C the discharge cascode leaves saturation at the ramp's bottom, so the discharge current falls to 92 to 94 % of its mid-ramp value; it does not follow the supply, so it lowers the frequency without pushing it. lo_comp_high's delay to chgb moves 49 ps at typical_hot_low and 83 ps at slow_hot_low over 1.08 to 1.32 V, against a budget of 25 ps a threshold; push at those corners (below) shows what that costs. The ladder keeps vh within 0.8 mV of 0.8 V and vl within 0.3 mV of 0.3 V at every crossing (ladder_dc).
+
+push at ss and tt at 125 °C (``signoff sim benches/crossings.toml push --corner slow_hot_low,typical_hot_low --schematic``): 0.71 %/V at ss (9.0982, 9.0904 and 9.0930 MHz at 1.08, 1.2 and 1.32 V) and 0.46 %/V at tt (9.8622, 9.8637 and 9.8691 MHz). ff at 125 °C is the fast corner of the push row.
+
+Mismatch
+--------
+
+Six fixed seeds at each named corner, on the schematic unless the run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Run
+     - Result
+   * - coarse unit current (bit 4 at the array node), σ
+     - core_dc, six seeds, tt, slow and fast (before the base source was widened, which does not touch the units)
+     - 0.21, 0.30 and 0.18 %; 0.19 % at tt on the present circuit. Measured at the ramp, through the sum mirror, 0.43 to 0.56 %, mostly a gain error common to every code
+   * - carry steps 15/16, 255/256, 511/512
+     - core_dc, six seeds, tt
+     - 0.36 to 0.74, 0.55 to 0.94 and 0.51 to 1.14 LSB
+   * - trip points of lo_comp_high and lo_comp_low, σ
+     - comp_delay, six seeds, tt and slow
+     - 2.61 and 2.03 mV at tt, 2.81 and 2.03 mV at slow (limit 3 mV); delays 0.95 to 1.55 and 1.28 to 1.80 ns at tt, 1.15 to 1.80 and 1.48 to 2.00 ns at slow
+   * - trim rows
+     - ``make trim-mismatch``, extracted core
+     - {TRIMMC}
+   * - duty cycle
+     - CI, extracted core
+     - 48.1 to 50.8 % over six seeds at each corner

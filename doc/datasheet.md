@@ -1,6 +1,6 @@
 # LO datasheet
 
-The LO is a current-ramp relaxation oscillator for 9.0 to 10.16 MHz. A 10-bit code sets the ramp current and so the frequency, and the calibration logic (not built yet) will search the code against a count of LO cycles. All figures on this page come from the schematic, in the `signoff run signoff/lo.toml` run that the README's results table names, unless a row names another run.
+The LO is a current-ramp relaxation oscillator for 9.0 to 10.16 MHz. A 10-bit code sets the ramp current and so the frequency, and the calibration logic (not built yet) will search the code against a count of LO cycles. All figures on this page come from the `signoff run signoff/lo.toml` run that the README's results table names, with lo_core extracted from its drawn layout and the other blocks as schematics, unless a row names another run.
 
 ## Pins
 
@@ -21,33 +21,38 @@ The LO is a current-ramp relaxation oscillator for 9.0 to 10.16 MHz. A 10-bit co
 | temperature | −40 to 125 °C |
 | load on lo | 0.5 pF |
 | thresholds | VL = 0.3 V and VH = 0.8 V from VREF |
-| timing capacitor | 2 pF cap_cmim plus about 0.1 pF of wiring |
+| timing capacitor | 2 pF cap_cmim, plus 88 fF of extracted core wiring, about 20 fF of route to the comparators and their input gates |
 | internal loop rail | vloop = 0.9 V from VREF |
 
 ## Frequency against code
 
-The ramp current is a base current plus a binary array whose full scale is 0.77 to 0.89 of the base over the corners. Bits 4 to 9 switch 1 to 32 coarse units, and bits 0 to 3 switch sixteenths of a unit through a PMOS turn-around. The period is T = 2·C·ΔV/I + 4·td, where td is the delay of one turn-around.
+The ramp current is a base current plus a binary array whose full scale is 0.73 to 0.80 of the base over the corners (core_dc, schematic). Bits 4 to 9 switch 1 to 32 coarse units, and bits 0 to 3 switch coarse units that a PMOS turn-around feeds at a sixteenth of a unit's current. An off bit's current goes to vdd, so the array settles within 4 µs of a code change. The charge source runs all the time and the discharge source sinks twice its current while chgb is high. The period is T = 2·C·ΔV/I + 4·td, where td is the mean delay of one turn-around.
 
 | Corner | code 0 (MHz) | code 512 (MHz) | code 1023 (MHz) |
 |---|---|---|---|
-| tt | 7.05 | 9.67 | 12.19 |
-| slow | 6.59 | 8.93 | 11.16 |
-| fast | 7.33 | 10.36 | 13.26 |
+| tt | 7.29 | 9.69 | 11.95 |
+| slow | 6.90 | 9.07 | 11.07 |
+| fast | 7.57 | 10.27 | 12.78 |
 
-Every corner covers 9.0 to 10.16 MHz with margin at both ends. A step of one LSB is about 5 kHz at mid-band.
+Every corner covers 9.0 to 10.16 MHz with margin at both ends. A step of one LSB is about 5 kHz at mid-band, and the steps at the carries 15 to 16, 255 to 256 and 511 to 512 are 0.57 to 0.92 LSB at tt, slow and fast and 0.36 to 1.14 LSB over six mismatch seeds at tt (core_dc, schematic). The calibration logic must wait 4 µs after each code change and 100 µs after the first LO edges before it counts (design note on code settling).
 
 ## Supply and noise
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
-| pushing, 1.08 to 1.32 V (%/V) | 0.55 | 0.19 | 1.84 |
-| largest spur with 20 mV of 2 MHz on vdd (dBc) | −50.7 | | |
-| supply current at code 512, with IREF (µA) | 314 | | |
-| current from vref (µA) | 11.7 | | |
-| phase noise at 10 kHz, estimate from .noise (dBc/Hz) | −67.1 | −68.3 | −65.3 |
+| pushing, 1.08 to 1.32 V (%/V) | 0.80 | 0.50 | 0.82 |
+| largest spur with 20 mV of 2 MHz on vdd (dBc) | −43.4 | | |
+| supply current at code 512, with IREF (µA) | 543 | | |
+| phase noise at 10 kHz, estimate from .noise (dBc/Hz) | −71.7 | −73.2 | −69.5 |
 
-Pushing at fast misses the specification's 1 %/V, because the charge source runs out of headroom at the top of the ramp at 125 °C and 1.08 V. The phase noise is an estimate: ngspice's devices are silent in a transient, so each comparator's input noise comes from `.noise` at its trip point and is referred to timing jitter through the ramp slope (σT = 2·√2·σv/S).
+The phase noise is an estimate: ngspice's devices are silent in a transient, so each comparator's input noise comes from `.noise` at its own trip point and is referred to timing jitter through the ramp slope before that threshold, both taken at the same corner (σT = 2·√(σh²/Sh² + σl²/Sl²)).
 
 ## Start-up and duty cycle
 
-The LO starts within 2.6 µs at tt, 4.7 µs at slow and 3.8 µs at fast after a 1 µs ramp of the supply and the references. Its duty cycle stays within 49.2 to 50.7 % over six mismatch samples at each corner, without trimming.
+The LO starts within 3.85 µs at tt, 4.50 µs at slow and 1.82 µs at fast after a 1 µs ramp of the supply and the references. Its duty cycle stays within 48.1 to 50.8 % over six mismatch samples at each corner, without trimming.
+
+## Layout
+
+lo_core is drawn by `scripts/draw_core.py` in 404 µm by 810 µm: the unit array in a common-centroid grid with the reference and base devices at its centre, a dummy ring of poly that forms no transistor, and the ramp capacitor in four symmetric parts. It passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/lo_core.toml`). The drawn core is described in `doc/lo_core_layout.md`.
+
+![lo_core layout](lo_core_layout.png)

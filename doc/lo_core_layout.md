@@ -31,24 +31,24 @@ Every port of the schematic is labelled in the top cell on its Metal4 spine (tex
 
 ## Results
 
-The figures below come from `signoff run signoff/lo_core.toml` on this layout, extracted with capacitance only; core_trim_ratio is the core_range bench on the extracted lo_core at tt, slow and fast without mismatch samples, with lo_sum_amp as its schematic.
+The figures below come from the `signoff run signoff/lo_core.toml` of the CI run that the README's results name, on this layout, extracted with capacitance only; core_trim_ratio is the core_range bench on the extracted lo_core at tt, slow and fast without mismatch samples, with lo_sum_amp as its schematic.
 
 | Item | Result |
 |---|---|
 | DRC, kit deck (density and antenna rules not run) | no violation |
 | LVS | 136 devices and 21 ports match |
 | MOS devices, fingers counted | 131, the same as the schematic |
-| size | 404.1 µm × 802.6 µm |
-| lo_core.area_um2 | 324 319 |
-| lo_core.wiring_fF | 12 137 |
+| size | 404.1 µm × 809.6 µm |
+| lo_core.area_um2 | 327 147 |
+| lo_core.wiring_fF | 12 214 |
 | wiring capacitance on ramp | 88 fF |
 | planted fault array_unit_wrong_bit | caught by LVS (bit 9 W = 330 µm against 320 µm) |
 
 | core_range, extracted | tt | slow | fast |
 |---|---|---|---|
-| ramp current at code 0 | 16.23 µA | 16.82 µA | 15.02 µA |
-| ramp current at code 1023 | 29.33 µA | 30.27 µA | 28.24 µA |
-| current_ratio (core_trim_ratio, at least 1.65) | 1.808 | 1.800 | 1.880 |
+| ramp current at code 0 | 17.94 µA | 18.67 µA | 16.46 µA |
+| ramp current at code 1023 | 31.12 µA | 32.35 µA | 29.70 µA |
+| current_ratio (core_trim_ratio, at least 1.65) | 1.735 | 1.733 | 1.804 |
 
 Most of the wiring capacitance is not wiring. The kit's Magic extraction counts the poly area of every gate as poly-to-substrate capacitance (87 aF/µm², transistors included), so the 84 µm gates put 6.99 pF between vbn and vss and 1.30 pF between fine_gate and vss into the extracted netlist, on top of the gate capacitance that the device models already carry. Both are bias lines that sit at DC.
 

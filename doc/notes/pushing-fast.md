@@ -20,4 +20,4 @@ Fix: the charge source feeds the ramp without a switch, the discharge side carri
 | discharge stack at a ramp of 0.27 V, source, switch and cascode Vds | steer_op, tt, slow, fast | 0.19, 0.012 and 0.069 V; 0.17, 0.017 and 0.078 V; 0.20, 0.010 and 0.058 V |
 | net discharge current at 0.27 V against 0.55 V | steer_op, tt, slow, fast | 97.9, 98.2 and 95.2 % (94.1 to 95.1 % at 125 °C and 1.08 V) |
 
-The remaining pushing at fast follows the comparators' delay over supply (comp_delay at fast, 23 ps for lo_comp_high and 24 ps for lo_comp_low over 1.08 to 1.32 V, which counts twice a period), not the charge side. The discharge cascode is in triode at the ramp bottom at 125 °C (Vds near 0.05 V). That part does not follow the supply, but it lowers the frequency, and lowering the discharge source's drain voltage is still open. Push was not rerun at tt and slow, nor at ss and tt at 125 °C, with the final circuit.
+The remaining pushing at fast follows the comparators' delay over supply (comp_delay at fast, 23 ps for lo_comp_high and 24 ps for lo_comp_low over 1.08 to 1.32 V, which counts twice a period), not the charge side. The discharge cascode is in triode at the ramp bottom at 125 °C (Vds near 0.05 V). That part does not follow the supply, but it lowers the frequency, and lowering the discharge source's drain voltage is still open. On the present circuit the push row reads 0.80, 0.50 and 0.82 %/V at tt, slow and fast with the extracted core (the CI run that the README's results name), and push gives 0.71 %/V at ss and 0.46 %/V at tt, each at 125 °C (crossings slow_hot_low and typical_hot_low, schematic). The row is met at every corner and crossing, but not with the 0.5 %/V aimed at; lo_comp_high's delay change over supply (49 ps at tt and 83 ps at ss at 125 °C, comp_push) is the next thing to reduce.
