@@ -230,7 +230,7 @@ Six fixed seeds at each named corner, on the schematic unless the run says other
      - 2.61 and 2.03 mV at tt, 2.81 and 2.03 mV at slow (limit 3 mV); delays 0.95 to 1.55 and 1.28 to 1.80 ns at tt, 1.15 to 1.80 and 1.48 to 2.00 ns at slow
    * - trim rows
      - ``make trim-mismatch``, extracted core
-     - {TRIMMC}
+     - code 0 at most 7.44, 7.04 and 7.74 MHz (limit 9.0) and code 1023 at least 11.91, 11.05 and 12.72 MHz (limit 10.16) over the six seeds at tt, slow and fast; σ of 81 to 100 kHz
    * - duty cycle
      - CI, extracted core
      - 48.1 to 50.8 % over six seeds at each corner
