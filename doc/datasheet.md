@@ -26,7 +26,7 @@ The LO is a current-ramp relaxation oscillator for 9.0 to 10.16 MHz. A 10-bit co
 
 ## Frequency against code
 
-The ramp current is a base current plus a binary array whose full scale is 0.73 to 0.80 of the base over the corners (core_dc, schematic). Bits 4 to 9 switch 1 to 32 coarse units, and bits 0 to 3 switch coarse units that a PMOS turn-around feeds at a sixteenth of a unit's current. An off bit's current goes to vdd, so the array settles within 4 µs of a code change. The charge source runs all the time and the discharge source sinks twice its current while chgb is high. The period is T = 2·C·ΔV/I + 4·td, where td is the mean delay of one turn-around.
+The ramp current is a base current plus a binary array whose full scale is 0.73 to 0.80 of the base over the corners (core_dc, schematic). Bits 4 to 9 switch 1 to 32 coarse units, and bits 0 to 3 switch coarse units that a PMOS turn-around feeds at a sixteenth of a unit's current. An off bit's current goes to vdd, so its units stay saturated and the ramp current settled within 4 µs of a code change in the runs of the design note on code settling. The charge source runs all the time and the discharge source sinks twice its current while chgb is high. The period is T = 2·C·ΔV/I + 4·td, where td is the mean delay of one turn-around.
 
 | Corner | code 0 (MHz) | code 512 (MHz) | code 1023 (MHz) |
 |---|---|---|---|
