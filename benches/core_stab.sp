@@ -33,11 +33,11 @@ xsum_amp sum mirror_drain drive pgate vbn vdd 0 lo_sum_amp
 vbreak drive pgate dc 0 ac 0
 ibreak 0 pgate dc 0 ac 0
 
-* bias users of vbn and vcn (two comparator tails and lo_bias) and the wire loads of lo_top
-xload_vbn1 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
-xload_vbn2 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
-xload_vbn3 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
-xload_vcn 0 vcn 0 0 sg13_lv_nmos w=10u l=1u
+* the real users of vbn and vcn, lo_comp_high with its inputs at the ramp mean and lo_bias, and the wire loads of lo_top
+vinput input 0 0.55
+vloop vloop 0 0.9
+xhigh input input comparator_out vbn vloop vdd 0 lo_comp_high
+xbias vbn vcn vbp vdd 0 lo_bias
 cwire_vbn vbn 0 50f
 cwire_vcn vcn 0 30f
 

@@ -123,7 +123,7 @@ Nine repairs came from reading the first circuit's netlists, benches and notes a
    * - Sum-node loop: the amplifier that holds lo_core's sum node had no stability or start-up run.
      - high
      - The amplifier and its Miller capacitor are the leaf lo_sum_amp, whose output and capacitor plate are separate ports, so core_stab breaks the loop where all its paths pass. The Miller capacitor is 1 pF (design notes on the core loop).
-     - core_stab (CI, extracted core), worse of codes 0 and 1023: 71.1, 69.8 and 58.6° at tt, slow and fast. sum_amp_start (schematic, slow, code 1023): the inputs are within 20 mV 5.1 µs after the supply ramp starts
+     - core_stab (extracted core, with lo_comp_high and lo_bias as the bias loads), worse of codes 0 and 1023: 71.1, 69.8 and 58.5° at tt, slow and fast. sum_amp_start (schematic, slow, code 1023): the inputs are within 20 mV 5.1 µs after the supply ramp starts
    * - The stab bench forced the sense gate through 1 F, so the pole of the 300 kΩ sense resistor sat outside the measured loop and the margin read 12 to 15° high; a load with no 0 dB crossing went unnoticed.
      - medium
      - The sense resistor is gone; lo_reg's divider tap and gate are ports that lo_top joins, and stab breaks the loop between them and prints a margin only when all three loads cross (design note on lo_reg's stability run).

@@ -48,7 +48,7 @@ Every figure below comes from the run of `signoff run signoff/lo.toml` that `.ci
 | duty_cycle, under mismatch | 47 to 53 % | 48.5 to 50.0 | 48.1 to 49.5 | 49.4 to 50.8 | met |
 | supply_current at code 512, with IREF | ≤ 600 µA at tt | 543 | | | met |
 | loop_rail_stability, lo_reg phase margin | ≥ 45° | 81.6 | 83.0 | 81.3 | met |
-| core_loop_stability, sum-node loop phase margin | ≥ 45° | 71.1 | 69.8 | 58.6 | met |
+| core_loop_stability, sum-node loop phase margin | ≥ 45° | 71.1 | 69.8 | 58.5 | met |
 | phase_noise at 10 kHz (stretch, estimate from .noise) | ≤ −60 dBc/Hz | −71.7 | −73.2 | −69.5 | met |
 | residual, model_agreement, logic and flow rows | | | | | not built |
 
@@ -58,6 +58,8 @@ Every figure below comes from the run of `signoff run signoff/lo.toml` that `.ci
 | drc, lvs | no violation, match | | | | passed |
 
 The whole LO has 217 MOS devices with fingers counted (printed by the trim bench from the netlist it ran, with the extracted core), against the plan's limit of 230. That CI run took 2422 s (40 minutes) of wall time on 8 cores while other simulations shared the machine; the longest bench is push (three transients of 3 µs at each corner). Two planted faults are caught: one of the four ramp capacitor parts left out of both the schematic and the layout, by lo_typical (12.22 MHz at tt), and a bit-8 unit of the array wired to bit 9 in the layout script, by lvs of `signoff/lo_core.toml`.
+
+core_loop_stability comes from `signoff sim signoff/lo.toml core_stab --corner tt,slow,fast` on the extracted core, run after that bench's bias loads became the real lo_comp_high and lo_bias (the CI run, with three stand-in tails, gave 71.1, 69.8 and 58.6°).
 
 Three rows hold with less margin than the plan aimed at. supply_ripple keeps 3.4 dB, because lo_sum_amp's 1 pF Miller capacitor, which its stability at fast and code 0 needs, holds the PMOS gate line to the ground-referred sum node. pushing reads 0.80 and 0.82 %/V at tt and fast against an aim of 0.5 %/V, set now by lo_comp_high's delay over supply. supply_current is 543 of 600 µA, since the comparators draw about 265 µA for their offsets. signoff's own table of that run (`build/signoff/lo/spec/values.csv`) marks every figure "schematic", although each run's netlist holds lo_core as Magic extracted it, with its 668 wiring capacitors; the blocks other than lo_core are schematics.
 
