@@ -138,10 +138,13 @@ module lo_model #(parameter string PARAMETERS = "lo_model.par") (
       $fatal(1, "lo_model: %0s: delay_s, code_tau_s and startup_s must not be negative", file_name);
   endtask
 
+  bit parameters_read = 1'b0;
+
   initial begin
     reg [8*1024-1:0] override;
     if ($value$plusargs("parameters=%s", override)) read_parameters($sformatf("%0s", override));
     else read_parameters(PARAMETERS);
+    parameters_read = 1'b1;
   end
 
   // ramp currents following the code with the lag code_tau_s
@@ -175,7 +178,7 @@ module lo_model #(parameter string PARAMETERS = "lo_model.par") (
   // An unknown code gives an unknown LO for that half period.
   always begin : oscillate
     lo = 1'b0;
-    wait (enable === 1'b1);
+    wait (parameters_read && enable === 1'b1);
     #(startup_s * 1e9);
     settled_code = code;
     settled_charge_a = charge_current(code);

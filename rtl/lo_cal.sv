@@ -106,14 +106,14 @@ module lo_cal (
   logic [12:0] lower_count;
   logic [3:0] bit_index;
   logic [9:0] trial_bit;
-  logic [13:0] lower_error, upper_error;
+  logic [12:0] lower_error, upper_error;
   logic window_high;
 
   always_comb begin
     trial_bit = 10'd1 << bit_index;
     window_high = window_count > target;
-    lower_error = (lower_count > target) ? {1'b0, lower_count - target} : {1'b0, target - lower_count};
-    upper_error = (window_count > target) ? {1'b0, window_count - target} : {1'b0, target - window_count};
+    lower_error = (lower_count > target) ? lower_count - target : target - lower_count;
+    upper_error = window_high ? window_count - target : target - window_count;
   end
 
   always_ff @(posedge clk_ref or negedge reset_sync_n)
