@@ -11,7 +11,7 @@ A 2 pF cap_cmim is charged by an always-on cascoded PMOS source and discharged b
  VREF ─► lo_ladder ── vh 0.8 V ─► lo_comp_high (NMOS pair) ── r ─► lo_latch ── q ─► lo_buffer ─► lo
                   └── vl 0.3 V ─► lo_comp_low  (PMOS pair) ── s ─┘  (drivers)     (filtered rail)
  lo_bias: tail bias of lo_comp_low          lo_reg: vloop = 0.9 V from VREF
- lo_cal (SystemVerilog, not built yet): clk_ref, target ─► code[9:0]
+ lo_cal (SystemVerilog): clk_ref, target, lo ─► code[9:0]
 ```
 
 ## Blocks
@@ -76,6 +76,7 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 | `make review` | the block runs of the design review at tt, slow and fast, on the schematic |
 | `make crossings` | each block's shortest bench and osc at the crossings of the specification's ranges, defined in `benches/crossings.toml`, on the schematic |
 | `make trim-mismatch` | the trim bench at tt, slow and fast under the six fixed mismatch seeds (`benches/mismatch.toml`) |
+| `make logic` | lo_cal's self-checking bench with the real-number model and its reset test in Icarus, and prints failures and unknown_outputs |
 
 `.ci/run` runs `make test` on a fresh clone. No Debian package is needed beyond what the machine image carries (ngspice, signoff, the kit and a Python with the klayout module in `PYTHON_EXE`); the Python packages are in `requirements.txt`.
 
