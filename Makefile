@@ -9,7 +9,7 @@ REVIEW = core_dc core_step code_settle sum_amp_start steer_op ladder_dc comp_del
 CROSSING_BENCHES = core_dc steer_op ladder_dc comp_delay comp_push reg_line stab latch_drive osc
 CROSSINGS = slow,fast_hot_low,slow_hot_low,typical_hot_low,fast_cold_high,fast_passives_slow,slow_passives_fast
 
-.PHONY: setup run test bench review layout crossings trim-mismatch clean
+.PHONY: setup run test bench review layout crossings trim-mismatch flow clean
 
 setup: build/setup.stamp
 
@@ -54,6 +54,10 @@ crossings: setup
 
 trim-mismatch: setup
 	$(SIGNOFF) sim benches/mismatch.toml trim --corner tt,slow,fast --samples 6 --out build/trim_mismatch
+
+flow: setup
+	bash scripts/flow.sh build/flow
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/flow/results/ihp-sg13g2/lo_cal/base/6_final.gds doc/lo_cal_layout.png 600 600
 
 clean:
 	rm -rf build
