@@ -6,32 +6,15 @@ noise at its trip point to timing jitter through the ramp slope at that threshol
 
 import math
 import os
-import re
-import subprocess
 import sys
+
+from ngspice_deck import DeckError, read_figures, run_deck
 
 OFFSET_HZ = 1e4
 DECKS = ("benches/noise/ramp.sp", "benches/noise/comparators.sp")
 
 
-class EstimateError(Exception):
-    pass
-
-
-def read_figures(text, names):
-    """Values printed as 'name = number' for each of names; the last print of a name counts."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise EstimateError(f"not a number: {line.strip()}")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise EstimateError("not printed: " + ", ".join(missing))
-    return values
+EstimateError = DeckError
 
 
 def period_jitter(sigma_high, sigma_low, slope_high, slope_low):
@@ -47,24 +30,6 @@ def phase_noise_dbc_hz(frequency, jitter, offset=OFFSET_HZ):
     if frequency <= 0 or jitter <= 0:
         raise EstimateError("frequency and jitter must be positive")
     return 10 * math.log10(frequency ** 3 * jitter ** 2 / offset ** 2)
-
-
-def run_deck(source, root, folder):
-    """Run one deck with the corner's header and cells in front of it, and return what ngspice printed."""
-    with open(os.path.join(root, source)) as handle:
-        title, body = handle.read().split("\n", 1)
-    body = body.replace("$ROOT", root)
-    name = os.path.basename(source)
-    path = os.path.join(folder, name)
-    with open(path, "w") as handle:
-        handle.write(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
-                     f".include {os.environ['SIGNOFF_NETLIST']}\n{body}")
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(path + ".log", "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        raise EstimateError(f"ngspice failed on {name}, see {path}.log")
-    return result.stdout
 
 
 def main():

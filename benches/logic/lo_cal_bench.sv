@@ -11,8 +11,8 @@ module lo_cal_bench;
   localparam real REFERENCE_HZ = 4.0e6;
   localparam real REFERENCE_NS = 1.0e9 / REFERENCE_HZ;
   localparam real TOLERANCE_HZ = 10.0e3;
-  // power-up wait, twelve windows of 2048 cycles and eleven code waits of 16, the least a calibration can take
-  localparam int SHORTEST_CYCLES = 400 + 12 * 2048 + 11 * 16;
+  // power-up wait, twelve windows of 2048 cycles and eleven code waits of 128, the least a calibration can take
+  localparam int SHORTEST_CYCLES = 400 + 12 * 2048 + 11 * 128;
   // a calibration that is not done after this many reference cycles has hung
   localparam int LONGEST_CYCLES = 30000;
   // whole bench, in simulated time
