@@ -5,7 +5,7 @@ export KLAYOUT_PATH
 SIGNOFF ?= signoff
 CONFIG = signoff/lo.toml
 CORNER ?= tt
-REVIEW = core_dc core_step code_settle sum_amp_start steer_op ladder_dc comp_delay comp_push reg_line latch_drive rail_dip
+REVIEW = core_dc core_step code_settle code_jump sum_amp_start steer_op ladder_dc comp_delay comp_push reg_line latch_drive rail_dip
 CROSSING_BENCHES = core_dc steer_op ladder_dc comp_delay comp_push reg_line stab latch_drive osc
 CROSSINGS = slow,fast_hot_low,slow_hot_low,typical_hot_low,fast_cold_high,fast_passives_slow,slow_passives_fast
 

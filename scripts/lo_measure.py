@@ -114,6 +114,82 @@ def code_settling(edges, steps, wait, tolerance_pct, average=4, final_span=1e-6)
     return results
 
 
+def exponential_tail(time, value, shortest, floor_factor=4.0, floor_fraction=1e-7, grid=400):
+    """Least-squares fit of value = final + amplitude * exp(-time / tau), time from the step.
+
+    tau is scanned on a log grid from shortest to the span of time. A best
+    tau at either end of the grid fails, and so does a tail whose first
+    point is not floor_factor times the residual spread, and floor_fraction
+    of the final value, above the final value. Returns (tau, final, amplitude).
+    """
+    span = float(time[-1])
+    if span <= shortest:
+        raise MeasureError(f"a span of {span:.3g} s is too short for a tail longer than {shortest:.3g} s")
+    taus = np.geomspace(shortest, span, grid)
+    best = None
+    for index, tau in enumerate(taus):
+        basis = np.column_stack([np.ones_like(time), np.exp(-time / tau)])
+        coefficients, _, _, _ = np.linalg.lstsq(basis, value, rcond=None)
+        residual = float(np.sum((value - basis @ coefficients) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, index, coefficients)
+    residual, index, (final, amplitude) = best
+    tau = float(taus[index])
+    if index in (0, grid - 1):
+        raise MeasureError(f"the best time constant lies at the end of the search, {tau:.3g} s; "
+                           f"no tail that the span can resolve")
+    spread = np.sqrt(residual / max(len(time) - 3, 1))
+    tail_first = abs(amplitude) * np.exp(-time[0] / tau)
+    floor = max(floor_factor * spread, floor_fraction * abs(final))
+    if tail_first < floor:
+        raise MeasureError(f"the tail, {100 * tail_first / abs(final):.2g} %, "
+                           f"is below the noise floor of {100 * floor / abs(final):.2g} %")
+    return tau, float(final), float(amplitude)
+
+
+def settling_time_constant(edges, start, end, skip=1):
+    """Time constant of the tail with which the per-period frequency settles after a step at start.
+
+    Each full period between start and end gives one frequency at its
+    midpoint. The first `skip` periods, which hold the switching itself, are
+    left out of the fit of exponential_tail. Returns (tau_s, tail_pct,
+    first_error_pct, final_hz): the tail's error extrapolated to the step and
+    the first period's error, both in percent of the fitted final frequency.
+    """
+    edges = np.asarray(edges)
+    inside = edges[(edges >= start) & (edges <= end)]
+    if len(inside) < skip + 8:
+        raise MeasureError(f"step at {start:.3g} s: {max(len(inside) - 1, 0)} full periods after it, "
+                           f"{skip + 7} needed")
+    period = np.diff(inside)
+    frequency = 1.0 / period
+    middle = 0.5 * (inside[:-1] + inside[1:]) - start
+    try:
+        tau, final, amplitude = exponential_tail(middle[skip:], frequency[skip:], float(np.min(period)))
+    except MeasureError as problem:
+        raise MeasureError(f"step at {start:.3g} s: {problem}")
+    return tau, 100.0 * amplitude / final, 100.0 * (frequency[0] - final) / final, final
+
+
+def current_time_constant(time, value, start, end, skip=0.1e-6, sample=10e-9):
+    """Time constant of a current's tail after a step at start, from skip after it to end.
+
+    The waveform is resampled every `sample` seconds, so that the simulator's
+    dense steps at the kick do not weigh in the fit. Returns (tau_s, tail_pct,
+    final): the tail extrapolated to the step, in percent of the fitted final value.
+    """
+    if time[0] > start + skip or time[-1] < end:
+        raise MeasureError(f"waveform covers {time[0]:.3g}..{time[-1]:.3g} s, not {start + skip:.3g}..{end:.3g} s")
+    grid = np.arange(start + skip, end, sample)
+    if len(grid) < 8:
+        raise MeasureError(f"step at {start:.3g} s: {len(grid)} samples to fit, 8 needed")
+    try:
+        tau, final, amplitude = exponential_tail(grid - start, np.interp(grid, time, value), skip)
+    except MeasureError as problem:
+        raise MeasureError(f"step at {start:.3g} s: {problem}")
+    return tau, 100.0 * amplitude / final, final
+
+
 def blackman_harris(count):
     n = np.arange(count)
     phase = 2 * np.pi * n / (count - 1)
@@ -246,19 +322,41 @@ def ngspice_text(folder):
     return "\n".join(parts)
 
 
+def reach_time(tau, tail_pct, tolerance_pct):
+    """Time after the step at which a fitted tail falls within tolerance_pct."""
+    return tau * np.log(abs(tail_pct) / tolerance_pct) if abs(tail_pct) > tolerance_pct else 0.0
+
+
+def times(text, what):
+    try:
+        return [float(field) for field in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"unreadable {what}: {text!r}")
+
+
+def named_steps(args):
+    steps = times(args.steps, "steps")
+    names = args.names.split(",")
+    if len(names) != len(steps) or not all(names):
+        raise MeasureError(f"{len(steps)} steps need as many names, got {args.names!r}")
+    return steps, names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("measure", choices=["duty", "spur", "mos", "settle"])
+    parser.add_argument("measure", choices=["duty", "spur", "mos", "settle", "tail"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--wave", default="lo.txt")
     parser.add_argument("--periods", type=int, default=5)
     parser.add_argument("--start", type=float, default=0.5e-6, help="seconds; duty and spur ignore what comes before")
     parser.add_argument("--stop", type=float, default=4.5e-6)
     parser.add_argument("--top", default="lo_top")
-    parser.add_argument("--steps", default="", help="settle: times of the code steps in seconds, with commas")
-    parser.add_argument("--names", default="", help="settle: a name for each step, with commas")
-    parser.add_argument("--wait", type=float, default=4e-6, help="settle: seconds after each step")
-    parser.add_argument("--tolerance", type=float, default=0.02, help="settle: percent")
+    parser.add_argument("--steps", default="", help="settle, tail: times of the code steps in seconds, with commas")
+    parser.add_argument("--ends", default="", help="tail: the end of each step's span in seconds, with commas")
+    parser.add_argument("--names", default="", help="settle, tail: a name for each step, with commas")
+    parser.add_argument("--skip", type=float, default=0.1e-6, help="tail: seconds after each step left out of the fit")
+    parser.add_argument("--wait", type=float, default=4e-6, help="settle, tail: seconds after each step")
+    parser.add_argument("--tolerance", type=float, default=0.02, help="settle, tail: percent")
     args = parser.parse_args(argv)
     try:
         if args.measure == "duty":
@@ -272,23 +370,47 @@ def main(argv=None):
             print(f"carrier_mhz = {carrier / 1e6:.4f}")
             print(f"spur_mhz = {where / 1e6:.4f}")
             print(f"spur_dbc = {level:.2f}")
-        elif args.measure == "settle":
-            try:
-                steps = [float(field) for field in args.steps.split(",")]
-            except ValueError:
-                raise MeasureError(f"unreadable steps: {args.steps!r}")
-            names = args.names.split(",")
-            if len(names) != len(steps) or not all(names):
-                raise MeasureError(f"{len(steps)} steps need as many names, got {args.names!r}")
+        elif args.measure == "tail":
+            steps, names = named_steps(args)
+            ends = times(args.ends, "ends")
+            if len(ends) != len(steps) or any(end <= start for start, end in zip(steps, ends)):
+                raise MeasureError(f"each of the {len(steps)} steps needs an end after it, got {args.ends!r}")
             time, value = load_wave(os.path.join(args.folder, args.wave))
-            results = code_settling(rising_edges(time, value), steps, args.wait, args.tolerance)
-            for name, (error, settled, final) in zip(names, results):
+            for name, start, end in zip(names, steps, ends):
+                try:
+                    tau, tail, _ = current_time_constant(time, value, start, end, args.skip)
+                except MeasureError as problem:
+                    print(f"lo_measure: {name}: no time constant: {problem}", file=sys.stderr)
+                    continue
+                print(f"{name}_tail_pct = {tail:.5f}")
+                print(f"{name}_tau_us = {tau * 1e6:.4f}")
+                print(f"{name}_fit_error_pct = {tail * np.exp(-args.wait / tau):.5f}")
+                print(f"{name}_fit_settle_us = {reach_time(tau, tail, args.tolerance) * 1e6:.3f}")
+        elif args.measure == "settle":
+            steps, names = named_steps(args)
+            time, value = load_wave(os.path.join(args.folder, args.wave))
+            edges = rising_edges(time, value)
+            results = code_settling(edges, steps, args.wait, args.tolerance)
+            ends = steps[1:] + [float(edges[-1])]
+            for name, (error, settled, final), start, end in zip(names, results, steps, ends):
                 print(f"{name}_final_mhz = {final / 1e6:.5f}")
                 print(f"{name}_error_pct = {error:.5f}")
                 print(f"{name}_settle_us = {settled * 1e6:.3f}")
+                # a step that settles within a period or two has no tail to fit; say so and print no figure
+                try:
+                    tau, tail, first, fitted_final = settling_time_constant(edges, start, end)
+                except MeasureError as problem:
+                    print(f"lo_measure: {name}: no time constant: {problem}", file=sys.stderr)
+                    continue
+                print(f"{name}_first_error_pct = {first:.5f}")
+                print(f"{name}_tail_pct = {tail:.5f}")
+                print(f"{name}_tau_us = {tau * 1e6:.4f}")
+                print(f"{name}_fit_final_mhz = {fitted_final / 1e6:.5f}")
+                print(f"{name}_fit_error_pct = {tail * np.exp(-args.wait / tau):.5f}")
+                print(f"{name}_fit_settle_us = {reach_time(tau, tail, args.tolerance) * 1e6:.3f}")
             worst = max(abs(error) for error, _, _ in results)
             print(f"error_pct = {worst:.5f}")
-        else:
+        elif args.measure == "mos":
             print(f"mos_count = {count_mos(ngspice_text(args.folder), args.top)}")
     except MeasureError as error:
         print(f"lo_measure: {error}", file=sys.stderr)

@@ -202,3 +202,149 @@ def test_settle_missing_names_fails(tmp_path):
 
 def test_settle_garbled_steps_fails():
     assert lo_measure.main(["settle", "--folder", CASES, "--steps", "one", "--names", "up"]) == 1
+
+
+# settling time constant
+
+@pytest.mark.parametrize("f_after", [9.8e6, 9.4e6])
+@pytest.mark.parametrize("tau", [0.3e-6, 0.8e-6])
+def test_time_constant_known_exponential(f_after, tau):
+    time, value = settling_square(9.6e6, f_after, 1e-6, tau, 8e-6)
+    edges = lo_measure.rising_edges(time, value)
+    fitted, tail, first, final = lo_measure.settling_time_constant(edges, 1e-6, float(edges[-1]))
+    assert fitted == pytest.approx(tau, rel=0.03)
+    assert tail == pytest.approx(100 * (9.6e6 - f_after) / f_after, rel=0.03)
+    assert np.sign(first) == np.sign(9.6e6 - f_after)
+    assert final == pytest.approx(f_after, rel=1e-5)
+
+
+def test_time_constant_with_edge_noise():
+    time, value = settling_square(9.6e6, 9.8e6, 1e-6, 0.5e-6, 8e-6)
+    edges = lo_measure.rising_edges(time, value)
+    edges = edges + np.random.default_rng(7).normal(0, 2e-12, len(edges))
+    fitted, _, _, _ = lo_measure.settling_time_constant(edges, 1e-6, float(edges[-1]))
+    assert fitted == pytest.approx(0.5e-6, rel=0.1)
+
+
+def test_time_constant_ignores_first_period_glitch():
+    time, value = settling_square(9.6e6, 9.8e6, 1e-6, 0.5e-6, 8e-6)
+    edges = lo_measure.rising_edges(time, value)
+    first = np.nonzero(edges >= 1e-6)[0][0]
+    edges[first + 1:] += 10e-9
+    fitted, _, error, _ = lo_measure.settling_time_constant(edges, 1e-6, float(edges[-1]))
+    assert fitted == pytest.approx(0.5e-6, rel=0.03)
+    assert error < -5
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_time_constant_step_without_tail_fails(seed):
+    time, value = settling_square(9.6e6, 9.8e6, 1e-6, 1e-9, 8e-6)
+    edges = lo_measure.rising_edges(time, value)
+    edges = edges + np.random.default_rng(seed).normal(0, 2e-12, len(edges))
+    with pytest.raises(lo_measure.MeasureError, match="noise floor|end of the search"):
+        lo_measure.settling_time_constant(edges, 1e-6, float(edges[-1]))
+
+
+def test_time_constant_tail_longer_than_span_fails():
+    time, value = settling_square(9.6e6, 9.8e6, 1e-6, 50e-6, 8e-6)
+    edges = lo_measure.rising_edges(time, value)
+    with pytest.raises(lo_measure.MeasureError, match="end of the search"):
+        lo_measure.settling_time_constant(edges, 1e-6, float(edges[-1]))
+
+
+def test_time_constant_short_span_fails():
+    time, value = settling_square(9.6e6, 9.8e6, 1e-6, 0.3e-6, 1.6e-6)
+    edges = lo_measure.rising_edges(time, value)
+    with pytest.raises(lo_measure.MeasureError, match="needed"):
+        lo_measure.settling_time_constant(edges, 1e-6, float(edges[-1]))
+
+
+def test_settle_command_prints_time_constant(tmp_path, capsys):
+    time, value = settling_square(9.6e6, 9.8e6, 1e-6, 0.4e-6, 12e-6)
+    write_wave(tmp_path / "lo.txt", time[::2], value[::2])
+    assert lo_measure.main(["settle", "--folder", str(tmp_path), "--steps", "1e-6",
+                            "--names", "up", "--wait", "4e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["up_tau_us"]) == pytest.approx(0.4, rel=0.05)
+    assert float(printed["up_tail_pct"]) == pytest.approx(-100 * 0.2 / 9.8, rel=0.05)
+    assert float(printed["up_fit_final_mhz"]) == pytest.approx(9.8, rel=1e-5)
+    assert float(printed["up_fit_settle_us"]) == pytest.approx(0.4 * np.log(100 * 0.2 / 9.8 / 0.02), rel=0.05)
+    assert abs(float(printed["up_fit_error_pct"])) < 1e-3
+    assert float(printed["up_first_error_pct"]) < 0
+
+
+def test_settle_command_without_tail_prints_no_time_constant(tmp_path, capsys):
+    time, value = settling_square(9.6e6, 9.8e6, 1e-6, 1e-9, 8e-6)
+    write_wave(tmp_path / "lo.txt", time[::2], value[::2])
+    assert lo_measure.main(["settle", "--folder", str(tmp_path), "--steps", "1e-6",
+                            "--names", "up", "--wait", "4e-6"]) == 0
+    captured = capsys.readouterr()
+    assert "up_settle_us" in captured.out
+    assert "tau" not in captured.out
+    assert "no time constant" in captured.err
+
+
+def test_settle_garbled_wave_fails(capsys):
+    code = lo_measure.main(["settle", "--folder", CASES, "--wave", "garbled_wave.txt",
+                            "--steps", "1e-6", "--names", "up"])
+    assert code == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+# current tail
+
+def current_step(tau, stop=30e-6, step=10e-6, kick=0.3, tail=-0.2):
+    """Ramp current in uA: a kick that dies in 10 ns and a tail of `tail` percent with time constant tau."""
+    time = np.concatenate([np.arange(0, step, 50e-9), np.linspace(step, stop, int((stop - step) / 2e-9) + 1)])
+    later = np.clip(time - step, 0, None)
+    shape = np.where(time < step, 0.0, tail * np.exp(-later / tau) + 100 * kick * np.exp(-later / 10e-9))
+    return time, 20.0 * (1 + shape / 100)
+
+
+@pytest.mark.parametrize("tau", [1e-6, 4e-6])
+def test_current_time_constant_known_exponential(tau):
+    time, value = current_step(tau)
+    fitted, tail, final = lo_measure.current_time_constant(time, value, 10e-6, 30e-6)
+    assert fitted == pytest.approx(tau, rel=0.03)
+    assert tail == pytest.approx(-0.2, rel=0.05)
+    assert final == pytest.approx(20.0, rel=1e-5)
+
+
+def test_current_without_tail_fails():
+    time, value = current_step(1e-6, tail=0.0)
+    value = value + np.random.default_rng(3).normal(0, 1e-6, len(value))
+    with pytest.raises(lo_measure.MeasureError, match="noise floor|end of the search"):
+        lo_measure.current_time_constant(time, value, 10e-6, 30e-6)
+
+
+def test_current_short_wave_fails():
+    time, value = current_step(1e-6, stop=20e-6)
+    with pytest.raises(lo_measure.MeasureError, match="covers"):
+        lo_measure.current_time_constant(time, value, 10e-6, 30e-6)
+
+
+def test_tail_command_prints_time_constant(tmp_path, capsys):
+    time, value = current_step(2e-6)
+    write_wave(tmp_path / "ramp.txt", time, value * 1e-6)
+    assert lo_measure.main(["tail", "--folder", str(tmp_path), "--wave", "ramp.txt", "--steps", "10e-6",
+                            "--ends", "30e-6", "--names", "trial_up"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["trial_up_tau_us"]) == pytest.approx(2.0, rel=0.03)
+    assert float(printed["trial_up_tail_pct"]) == pytest.approx(-0.2, rel=0.05)
+    assert float(printed["trial_up_fit_settle_us"]) == pytest.approx(2.0 * np.log(10), rel=0.05)
+    assert float(printed["trial_up_fit_error_pct"]) == pytest.approx(-0.2 * np.exp(-2), rel=0.05)
+
+
+def test_tail_command_bad_ends_fails(tmp_path):
+    time, value = current_step(2e-6)
+    write_wave(tmp_path / "ramp.txt", time, value)
+    assert lo_measure.main(["tail", "--folder", str(tmp_path), "--wave", "ramp.txt", "--steps", "10e-6",
+                            "--ends", "5e-6", "--names", "trial_up"]) == 1
+    assert lo_measure.main(["tail", "--folder", str(tmp_path), "--wave", "ramp.txt", "--steps", "10e-6",
+                            "--names", "trial_up"]) == 1
+
+
+def test_tail_command_garbled_wave_fails(capsys):
+    assert lo_measure.main(["tail", "--folder", CASES, "--wave", "garbled_wave.txt", "--steps", "1e-6",
+                            "--ends", "2e-6", "--names", "up"]) == 1
+    assert "not a number" in capsys.readouterr().err

@@ -34,17 +34,20 @@ vramp ramp 0 0.55
 xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
 xsum_amp sum mirror_drain pgate pgate vbn vdd 0 lo_sum_amp
 
-* gate loads standing in for the bias users: two comparator tails and lo_bias
-xload_vbn1 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
-xload_vbn2 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
-xload_vbn3 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
-xload_vcn 0 vcn 0 0 sg13_lv_nmos w=10u l=0.5u
+* the real users of vbn and vcn, lo_comp_high with its inputs at the ramp mean and lo_bias, and the wire loads of lo_top
+vinput input 0 pwl(0 0 1u 0.55)
+vloop vloop 0 pwl(0 0 1u 0.9)
+xhigh input input comparator_out vbn vloop vdd 0 lo_comp_high
+xbias vbn vcn vbp vdd 0 lo_bias
+cwire_vbn vbn 0 50f
+cwire_vcn vcn 0 30f
 
 .control
 set num_threads=1
 save i(vramp) v(sum)
 tran 5n 195u 0 10n
 let iramp = i(vramp)
+wrdata ramp.txt i(vramp)
 let powerup = 1u
 let step_up = 120u
 let step_down = 135u
