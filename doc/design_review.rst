@@ -118,8 +118,8 @@ Nine repairs came from reading the first circuit's netlists, benches and notes a
      - core_dc (schematic): steps 15/16, 255/256 and 511/512 of 0.61, 0.67 and 0.70 LSB at tt, 0.64, 0.84 and 0.91 at slow, 0.57, 0.81 and 0.88 at fast; 0.36 to 1.14 LSB over the six seeds at tt
    * - Code settling: after bit 9 switched, the ramp current was 9 to 13 % off 1.6 µs later, because the units of an off bit left saturation and their channel charge kicked vbn, which only the 10 µA diode drives.
      - high
-     - An off bit dumps its current to vdd through a small PMOS, so its units stay saturated; a cap_cmim from each coarse code line returns the drains' overlap charge to vbn. Waits for lo_cal: 4 µs after a code change, 100 µs after the first LO edges (design note on code settling).
-     - code_settle (whole LO, schematic, before the base source was widened): within 0.0005 % 4 µs after 511 to 512 and back at tt, slow and fast. code_settle was not run again on the present circuit, whose larger lo_comp_high (eight tail units) and extracted core add capacitance on vbn. core_step (schematic): power-up to 0.02 % in 36 to 62 µs
+     - An off bit dumps its current to vdd through a small PMOS, so its units stay saturated; a cap_cmim from each coarse code line returns the drains' overlap charge to vbn. The drawn core's drain wiring couples more charge into vbn than the cap_cmim return, and is not fixed yet (design note Drain wiring of the drawn array kicks vbn). Waits for lo_cal: 32 µs after a code change, 100 µs after the first LO edges (design note on code settling).
+     - code_jump (whole LO, extracted core, 0 to 512): 0.28 and 0.27 % off at 4 µs, within 0.02 % 21.3 and 27.2 µs after the step, time constant 6.54 and 8.86 µs at tt and fast. core_step (extracted core, lo_comp_high and lo_bias on vbn): 0 to 512 within 0.02 % 17.5 to 24.8 µs after the step; power-up to 0.02 % in 43.7 to 71.6 µs. code_settle (whole LO, extracted core, tt): 0.0019 % off 4 µs after 511 to 512
    * - Sum-node loop: the amplifier that holds lo_core's sum node had no stability or start-up run.
      - high
      - The amplifier and its Miller capacitor are the leaf lo_sum_amp, whose output and capacitor plate are separate ports, so core_stab breaks the loop where all its paths pass. The Miller capacitor is 1 pF (design notes on the core loop).

@@ -81,7 +81,7 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 
 ## Verification
 
-The benches are plain ngspice decks on lo_top in `benches/`. The supply comes through 0.5 Ω, VREF through 100 Ω, the code bits through 1 kΩ from drivers on vdd, and the LO drives 0.5 pF. Transients start from `.ic` on the ramp and the latch, except the start-up bench. Junction areas come from the SG13G2 MOS models, which compute them when they are left at zero. The measurements that `.meas` can't make (duty cycle, the spur search with a Blackman-Harris window, the MOS count, the settling time after a code step) are in `scripts/lo_measure.py`, and the phase noise estimate in `scripts/phase_noise.py`, with tests in `tests/`.
+The benches are plain ngspice decks on lo_top in `benches/`. The supply comes through 0.5 Ω, VREF through 100 Ω, the code bits through 1 kΩ from drivers on vdd, and the LO drives 0.5 pF. Transients start from `.ic` on the ramp and the latch, except the start-up bench. Junction areas come from the SG13G2 MOS models, which compute them when they are left at zero. The measurements that `.meas` can't make (duty cycle, the spur search with a Blackman-Harris window, the MOS count, the settling time after a code step and the time constant of its tail) are in `scripts/lo_measure.py`, and the phase noise estimate in `scripts/phase_noise.py`, with tests in `tests/`.
 
 | Bench | Figure | Method |
 |---|---|---|

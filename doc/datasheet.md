@@ -26,7 +26,7 @@ The LO is a current-ramp relaxation oscillator for 9.0 to 10.16 MHz. A 10-bit co
 
 ## Frequency against code
 
-The ramp current is a base current plus a binary array whose full scale is 0.73 to 0.80 of the base over the corners (core_dc, schematic). Bits 4 to 9 switch 1 to 32 coarse units, and bits 0 to 3 switch coarse units that a PMOS turn-around feeds at a sixteenth of a unit's current. An off bit's current goes to vdd, so its units stay saturated and the ramp current settled within 4 µs of a code change in the runs of the design note on code settling. The charge source runs all the time and the discharge source sinks twice its current while chgb is high. The period is T = 2·C·ΔV/I + 4·td, where td is the mean delay of one turn-around.
+The ramp current is a base current plus a binary array whose full scale is 0.73 to 0.80 of the base over the corners (core_dc, schematic). Bits 4 to 9 switch 1 to 32 coarse units, and bits 0 to 3 switch coarse units that a PMOS turn-around feeds at a sixteenth of a unit's current. An off bit's current goes to vdd, so its units stay saturated. What the drain wiring of the drawn core still couples into vbn at a code change recovers through the reference diode: after bit 9 alone turns on, the LO frequency is 0.27 to 0.28 % low at 4 µs and within 0.02 % 21.3 µs (tt) and 27.2 µs (fast) after the step, with a time constant of 6.5 to 8.9 µs (code_jump, whole LO, extracted core; design note on code settling). The charge source runs all the time and the discharge source sinks twice its current while chgb is high. The period is T = 2·C·ΔV/I + 4·td, where td is the mean delay of one turn-around.
 
 | Corner | code 0 (MHz) | code 512 (MHz) | code 1023 (MHz) |
 |---|---|---|---|
@@ -34,7 +34,7 @@ The ramp current is a base current plus a binary array whose full scale is 0.73 
 | slow | 6.90 | 9.07 | 11.07 |
 | fast | 7.57 | 10.27 | 12.78 |
 
-Every corner covers 9.0 to 10.16 MHz with margin at both ends. A step of one LSB is about 5 kHz at mid-band, and the steps at the carries 15 to 16, 255 to 256 and 511 to 512 are 0.57 to 0.92 LSB at tt, slow and fast and 0.36 to 1.14 LSB over six mismatch seeds at tt (core_dc, schematic). The calibration logic must wait 4 µs after each code change and 100 µs after the first LO edges before it counts (design note on code settling).
+Every corner covers 9.0 to 10.16 MHz with margin at both ends. A step of one LSB is about 5 kHz at mid-band, and the steps at the carries 15 to 16, 255 to 256 and 511 to 512 are 0.57 to 0.92 LSB at tt, slow and fast and 0.36 to 1.14 LSB over six mismatch seeds at tt (core_dc, schematic). The calibration logic must wait 32 µs after each code change and 100 µs after the first LO edges before it counts (design note on code settling).
 
 ## Supply and noise
 

@@ -4,37 +4,48 @@ core_step switched bit 9 with the ramp held at 0.55 V. Right after the bit turne
 
 Cause: an off bit's switch left its unit drains at 0 V, so its units sat in the linear region. When the bit turned on, its units moved into saturation and their channel charge, together with the overlap charge of the drains, came out of vbn. vbn carries several hundred pF of unit gates and recovers only through the 10 µA reference diode, with a time constant near 5 µs.
 
-Fix: every bit has a small PMOS that dumps its current to vdd while the bit is off, so the units stay saturated and only their drains move (from near vdd to the array node, about 0.3 V). The overlap charge that the drains still take from vbn is returned by a cap_cmim from each coarse code line to vbn, sized in proportion to the bit, since the code line rises when the drains fall. With the kick gone, the settling after a code change no longer depends on the reference diode.
+Fix: every bit has a small PMOS that dumps its current to vdd while the bit is off, so the units stay saturated and only their drains move (from near vdd to the array node, about 0.3 V). The overlap charge that the drains still take from vbn is returned by a cap_cmim from each coarse code line to vbn, sized in proportion to the bit, since the code line rises when the drains fall. What is left of the kick still recovers only through the reference diode, with a time constant of 5 to 9 µs over the corners, so the settling after a code change is as good as the balance between the drains and the cap_cmim. On the drawn core the drain wiring adds a kick that the cap_cmim do not return (design note Drain wiring of the drawn array kicks vbn).
 
 ## Results
 
-Ramp current error at 4 µs from core_step (lo_core with lo_sum_amp on the schematic, ramp held at 0.55 V), in percent of the settled current, and the time after the 1 µs supply ramp begins at which the current stays within 0.02 %:
+The runs below are on the present circuit: lo_core extracted from its drawn layout (capacitance only), the other blocks as schematics, and vbn loaded by lo_comp_high with its eight tail units and by lo_bias. Where a step leaves a tail, the figures come from a least-squares fit of final + A·exp(−t/τ) to the ramp current from 0.1 µs after the step to the next event, or to the per-period LO frequency from the second period after the step; A is the tail's error extrapolated to the step, in percent of the fitted final value. The time to 0.02 % is τ·ln(|A| / 0.02 %).
 
-| Corner | 511 to 512 | 512 to 511 | 0 to 512 | 512 to 0 | power-up to 0.02 % |
-|---|---|---|---|---|---|
-| tt | −0.0013 | −0.0056 | −0.0129 | +0.0121 | 45.8 µs |
-| slow | −0.0001 | −0.0059 | +0.0069 | −0.0066 | 36.4 µs |
-| fast | −0.0024 | −0.0048 | +0.0186 | −0.0189 | 61.7 µs |
+Ramp current after each step, from core_step (extracted core; lo_sum_amp, lo_comp_high and lo_bias as schematics; ramp held at 0.55 V; 511 to 512 at 120 µs, back at 135 µs, code 0 at 150 µs, 0 to 512 at 165 µs, back at 180 µs):
 
-The steps 0 to 512 and back are the search's first trial, the largest step without a balancing bit. Their residue comes from the spread between the overlap capacitance of the units and the cap_cmim over the corners.
+| Corner | power-up to 0.02 % | 511 to 512 at 4 µs | 0 to 512: A | τ | at 4 µs | to 0.02 % | 512 to 0: A | τ | at 4 µs | to 0.02 % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 53.9 µs | −0.021 % | −0.493 % | 7.15 µs | −0.282 % | 22.9 µs | +0.468 % | 6.71 µs | +0.258 % | 21.2 µs |
+| slow | 43.7 µs | −0.019 % | −0.464 % | 5.56 µs | −0.226 % | 17.5 µs | +0.439 % | 5.22 µs | +0.204 % | 16.1 µs |
+| fast | 71.6 µs | −0.020 % | −0.379 % | 8.42 µs | −0.236 % | 24.8 µs | +0.371 % | 8.41 µs | +0.230 % | 24.6 µs |
 
-LO frequency error 4 µs after each step and the time after the step from which it stays within 0.02 %, from code_settle (whole LO on the schematic, code 511 to 512 at 1 µs and back at 6.5 µs, frequency over four periods, final value over the last 1 µs before the next step):
+The power-up time runs from the start of the 1 µs supply ramp. The 511 to 512 error is taken against the mean over the last 0.5 µs before the next step, since its tail is too small for a fit at tt and fast; at slow the fit gives A = −0.044 %, τ = 5.99 µs, −0.023 % at 4 µs and 0.02 % at 4.8 µs. The 512 to 511 step leaves no tail that a fit resolves at any corner (+0.005 to +0.008 % at 4 µs against the same mean).
+
+LO frequency after bit 9 alone, from code_jump (whole LO, extracted core, code 0 to 512 at 1 µs, 30 µs after the step):
+
+| Corner | final frequency | first period | A | τ | at 4 µs, fit | at 4 µs, against the last 1 µs | to 0.02 %, fit |
+|---|---|---|---|---|---|---|---|
+| tt | 9.6817 MHz | −0.31 % | −0.517 % | 6.54 µs | −0.281 % | −0.265 % | 21.3 µs |
+| fast | 10.264 MHz | +5.6 % | −0.430 % | 8.86 µs | −0.274 % | −0.252 % | 27.2 µs |
+
+The LO frequency follows the ramp current: its tail has the current's sign, about its size, and a time constant within 10 % of it. The first period holds the switching and is left out of the fit. code_jump was not run at slow, whose ramp current settles fastest.
+
+LO frequency after the major carry, from code_settle (whole LO, extracted core, code 511 to 512 at 1 µs and back at 6.5 µs, frequency over four periods, final value over the last 1 µs before the next step):
 
 | Corner | 511 to 512, at 4 µs | settled | 512 to 511, at 4 µs | settled |
 |---|---|---|---|---|
-| tt | −0.0002 % | within 0.55 µs | −0.0005 % | within 0.52 µs |
-| slow | −0.00001 % | within 0.56 µs | −0.0005 % | within 0.54 µs |
-| fast | −0.0003 % | within 0.53 µs | −0.0003 % | within 0.47 µs |
+| tt | −0.0019 % | within 0.75 µs | +0.0003 % | within 0.54 µs |
 
-The settled frequencies are 9.6923 and 9.6961 MHz at tt, 8.9409 and 8.9455 MHz at slow, and 10.482 and 10.487 MHz at fast (codes 511 and 512). Each settling time is the end of the first four-period window, so the frequency was already within 0.02 % there.
+The settled frequencies at tt are 9.6798 and 9.6791 MHz (codes 512 and 511). The 5.5 µs between the steps is shorter than the tail's time constant, so these figures are taken against a final value that the tail has not reached, and no time constant can be fitted to them; the core_step and code_jump figures above are the ones that bound the waits.
+
+Before the core was drawn, core_step on the schematic core left the 0 to 512 step 0.007 to 0.019 % off at 4 µs. Those figures were taken against the mean over the last 0.5 µs before the next step as well; on the present circuit with the schematic core (core_step, tt, `--schematic`), the fit gives A = −0.033 %, τ = 8.85 µs, −0.021 % at 4 µs and 0.02 % at 4.5 µs.
 
 ## Waits for the calibration logic
 
-| Event | Wait before the next window |
-|---|---|
-| code change | 16 reference cycles (4 µs) |
-| power-up | 400 reference cycles (100 µs) after the first LO edges |
+| Event | Wait before the next window | At 0.02 % on the present circuit |
+|---|---|---|
+| code change | 16 reference cycles (4 µs) | does not hold: 0 to 512 is 0.23 to 0.28 % off at 4 µs, and reaches 0.02 % 27.2 µs after the step at fast (code_jump) |
+| power-up | 400 reference cycles (100 µs) after the first LO edges | holds: the ramp current is within 0.02 % 43.7 to 71.6 µs after the supply ramp begins (core_step) |
 
-The power-up wait is taken from the ramp current in core_step, whose slowest corner (fast) settles 61.7 µs after the supply ramp begins, because a whole-LO power-up run to 0.02 % takes about 70 CPU-minutes a corner and was not run. The LO period is the ramp time plus the comparator delays, so the frequency error is no larger than the ramp current's error as long as the comparator delays, whose tails also hang on vbn, settle with it.
+With the drawn core as it is, the wait after a code change must grow to at least 28 µs (112 reference cycles) for the 0 to 512 step at fast; 128 reference cycles (32 µs) leaves 4.8 µs over the longest fitted time to 0.02 %. The steps 512 to 256 and 512 to 768 were not run; bit 8 carries half of bit 9's drain wiring, so their tails should be smaller. Removing the drain wiring's kick (design note Drain wiring of the drawn array kicks vbn) would bring the 0 to 512 step back near the schematic's 4.5 µs, which is still above 4 µs.
 
-These runs were made before lo_comp_high grew to eight tail units on vbn and before the core was drawn, whose extraction adds about 7 pF on vbn. A larger vbn capacitance makes a residual kick smaller and its recovery slower; code_settle and core_step have not been run on the present circuit, so the waits above stand until they are.
+The power-up wait is taken from the ramp current, because a whole-LO power-up run to 0.02 % was not made. The LO period is the ramp time plus the comparator delays, and code_jump shows the LO frequency following the ramp current's tail, so the current's settling bounds the frequency's as long as the comparator delays, whose tails also hang on vbn, settle with it.
