@@ -50,13 +50,25 @@ set supply = $&now
 let now = v(vloop)
 set rail = $&now
 
-* trip points, each approached as the ramp approaches it
-dc vramp 0.38 0.23 -0.001
+* trip points, each approached as the ramp approaches it, coarse and then fine
 let half = $rail / 2
 set threshold = "$&half"
+dc vramp 0.38 0.23 -0.005
+meas dc coarse_low when v(s)=$threshold rise=1
+let edge = coarse_low + 0.005
+set from = "$&edge"
+let edge = coarse_low - 0.005
+set to = "$&edge"
+dc vramp $from $to -0.0005
 meas dc trip_low when v(s)=$threshold rise=1
 set low = "$&trip_low"
-dc vramp 0.72 0.87 0.001
+dc vramp 0.72 0.87 0.005
+meas dc coarse_high when v(r)=$threshold rise=1
+let edge = coarse_high - 0.005
+set from = "$&edge"
+let edge = coarse_high + 0.005
+set to = "$&edge"
+dc vramp $from $to 0.0005
 meas dc trip_high when v(r)=$threshold rise=1
 set high = "$&trip_high"
 echo "trip_low_v = $low"

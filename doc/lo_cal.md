@@ -31,7 +31,7 @@ Every output is 0 after reset except code, which is 512.
 |---|---|---|
 | IDLE | holds the outputs | WAIT_LO on a start edge, with code set to 512 and busy set |
 | WAIT_LO | waits for the first LO edge, for at most 256 reference cycles (64 µs) | SETTLE with the power-up wait; on the time-out, IDLE with lo_dead and done |
-| SETTLE | waits 400 reference cycles after the first LO edge, 16 after a code change | COUNT |
+| SETTLE | waits 400 reference cycles after the first LO edge, 128 after a code change | COUNT |
 | COUNT | counts LO cycles over 2048 reference cycles | DECIDE |
 | DECIDE | takes the window count, sets the next code | SETTLE for the next window; IDLE with done at the end, or with lo_dead and done on a count of zero |
 
@@ -54,9 +54,9 @@ The waits come from the design note "Ramp current settles slowly after a code ch
 | start synchroniser and first LO edge, running LO | 4 | 1 µs |
 | power-up wait after the first LO edge | 400 | 100 µs |
 | window | 2048 | 512 µs |
-| wait after each code change | 16 | 4 µs |
+| wait after each code change | 128 | 32 µs |
 | decision after each window | 1 | 0.25 µs |
-| whole calibration: 12 windows, 11 code waits | 25168 from the rising edge of start | 6.29 ms |
+| whole calibration: 12 windows, 11 code waits | 26400 from the rising edge of start | 6.60 ms |
 | dead LO, from the rising edge of start to done | 259 | 64.8 µs |
 
 One count of a window is 1.95 kHz, and one code step of the LO about 4.6 kHz across the band, so the result lies within half a code step plus one count of the target, about 4.3 kHz.
@@ -64,6 +64,19 @@ One count of a window is 1.95 kHz, and one code step of the LO about 4.6 kHz acr
 ## Real-number model
 
 lo_model (model/lo_model.sv) is a real-number SystemVerilog model of the LO. Each half period is C·(V_high − V_low)/I(code) + t_delay, with I(code) the base current plus each set bit's current, for the charge and the discharge direction alike; lo is high while charging. The current follows a code change with a first-order lag, updated at each half period from the time since the last update. lo stays low while enable is low, and the first edge comes startup_s after enable rises. The function frequency_hz(code) gives the settled frequency of a code, for benches. The model reads its parameters from the file named by its PARAMETERS parameter, or by +parameters=FILE, one `name value` pair a line in SI units, and stops on a missing file, a missing, repeated or unknown key, an unreadable line or values that give no oscillation.
+
+scripts/characterise.py writes the parameter file at the corner and mismatch seed of its run, on the netlist that signoff gives it (lo_core extracted from its layout):
+
+| Parameter | Source |
+|---|---|
+| vlow_v, vhigh_v | DC sweeps of the ramp at code 0, each approached from the side that the ramp comes from, where lo_comp_low's and lo_comp_high's outputs cross half of vloop |
+| base and bit currents, each direction | DC sweeps of the ramp across the trip points with the steering held (benches/model/currents.sp, lo_top with the latch's outputs cut from chg and chgb); each current is 1/mean(1/I) over six points, and a bit's current is that bit alone less code 0 |
+| cap_f | the ramp time of the code-256 transient (benches/model/ramp.sp) across a window 10 mV inside the trip points, over the DC integral of 1/I across the same window, the mean of rising and falling |
+| delay_s | half of what the code-256 period leaves over the two ramp times |
+| startup_s | the time from the start of the code-256 transient, from its initial conditions, to its first LO edge |
+| code_tau_s | 8.86 µs, the LO frequency's tail after 0 to 512 in code_jump at fast (design note on code settling); the model lets the whole step follow it, which is slower than the transistors, whose tail holds about 0.5 % of the frequency |
+
+tests/cases/lo_model_tt.par is such a file, written at tt without mismatch by `signoff sim signoff/lo.toml model --corner tt`; the logic benches use it.
 
 ## Benches
 
@@ -79,23 +92,23 @@ scripts/logic_bench.py compiles and runs the first two and prints both figures f
 
 ## Results
 
-From lo_model with the first-cut tt parameters (tests/cases/lo_model_tt.par, not characterised) and the RTL of lo_cal, by `signoff sim signoff/lo.toml logic --corner tt`: failures = 0, unknown_outputs = 0.
+From lo_model with tests/cases/lo_model_tt.par and the RTL of lo_cal, by `python3 scripts/logic_bench.py` (the command of the signoff bench `logic`): failures = 0, unknown_outputs = 0.
 
 The calibrations of lo_cal_bench in that run:
 
-| Case | Target, MHz | Code | Model frequency at the code, MHz | Error, kHz | Flags |
+| Case | Target, MHz | Code | Model frequency at the code, MHz | Error, kHz | Reference cycles |
 |---|---|---|---|---|---|
-| band edge | 9.0000 | 369 | 9.0008 | +0.8 | |
-| across the band | 9.1900 | 410 | 9.1893 | −0.7 | |
-| across the band | 9.3875 | 453 | 9.3868 | −0.7 | |
-| across the band | 9.5800 | 495 | 9.5793 | −0.7 | |
-| across the band | 9.7731 | 537 | 9.7715 | −1.6 | |
-| across the band | 9.9700 | 580 | 9.9680 | −2.0 | |
-| band edge | 10.1600 | 622 | 10.1596 | −0.4 | |
-| LO starting 10 µs after start | 9.6000 | 499 | 9.5976 | −2.4 | |
-| after a reset during a search | 10.0500 | 598 | 10.0501 | +0.1 | |
-| below the trim range | 7.0905 | 0 | 7.2905 | | at_limit |
-| above the trim range | 12.1735 | 1023 | 11.9735 | | at_limit |
-| dead LO | 9.5000 | 512 | | | lo_dead |
+| band edge | 9.0000 | 367 | 9.0018 | +1.8 | 26400 |
+| across the band | 9.1900 | 409 | 9.1873 | −2.7 | 26400 |
+| across the band | 9.3875 | 454 | 9.3863 | −1.2 | 26400 |
+| across the band | 9.5800 | 498 | 9.5802 | +0.2 | 26400 |
+| across the band | 9.7731 | 545 | 9.7747 | +1.6 | 26400 |
+| across the band | 9.9700 | 590 | 9.9728 | +2.8 | 26400 |
+| band edge | 10.1600 | 633 | 10.1591 | −0.9 | 26400 |
+| LO starting 10 µs after start | 9.6000 | 502 | 9.5984 | −1.6 | 26438 |
+| after a reset during a search | 10.0500 | 608 | 10.0493 | −0.7 | 26400 |
+| below the trim range | | 0 | | | at_limit |
+| above the trim range | | 1023 | | | at_limit |
+| dead LO | | 512 | | | lo_dead after 259 |
 
-The planted fault tests/faults/lo_cal_gray_as_binary.patch, which takes the synchronised Gray count as binary, gives failures = 16 in the same command.
+The planted fault tests/faults/lo_cal_gray_as_binary.patch, which takes the synchronised Gray count as binary, gave failures = 16 with the first-cut parameters; signoff's faults check runs it on every `signoff run`.
