@@ -9,7 +9,7 @@ REVIEW = core_dc core_step code_settle code_jump sum_amp_start steer_op ladder_d
 CROSSING_BENCHES = core_dc steer_op ladder_dc comp_delay comp_push reg_line stab latch_drive osc
 CROSSINGS = slow,fast_hot_low,slow_hot_low,typical_hot_low,fast_cold_high,fast_passives_slow,slow_passives_fast
 
-.PHONY: setup run test bench review layout crossings trim-mismatch logic flow clean
+.PHONY: setup run test bench review layout crossings trim-mismatch logic flow datasheet clean
 
 setup: build/setup.stamp
 
@@ -61,6 +61,9 @@ logic:
 flow: setup
 	bash scripts/flow.sh build/flow
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/flow/results/ihp-sg13g2/lo_cal/base/6_final.gds doc/lo_cal_layout.png 600 600
+
+datasheet: setup
+	$(PYTHON) scripts/plot_datasheet.py --spec build/signoff/lo/spec
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ import sys
 
 import characterise
 from logic_bench import BenchError, check_log, run
-from ngspice_deck import DeckError
+from ngspice_deck import DeckError, signoff_folders
 
 BAND_HZ = (9.0e6, 10.16e6)
 EVEN_TARGETS = 60
@@ -90,11 +90,10 @@ def residual_hz(results):
 
 
 def main():
-    root = os.getcwd()
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("calibrate: run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
+    folders = signoff_folders("calibrate")
+    if folders is None:
         return 1
+    root, folder = folders
     parameters = os.path.join(folder, "lo_model.par")
     try:
         values = characterise.characterise(root, folder)

@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from ngspice_deck import DeckError, OperatingPointError, read_figures, run_deck
+from ngspice_deck import DeckError, OperatingPointError, read_figures, run_deck, signoff_folders
 
 BITS = 10
 FIT_CODE = 256
@@ -200,11 +200,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="lo_model.par", help="parameter file, in the run's folder unless absolute")
     args = parser.parse_args(argv)
-    root = os.getcwd()
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("characterise: run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
+    folders = signoff_folders("characterise")
+    if folders is None:
         return 1
+    root, folder = folders
     try:
         values = characterise(root, folder)
     except (DeckError, CharacterisationError) as error:

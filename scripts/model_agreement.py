@@ -5,7 +5,7 @@ import sys
 
 import characterise
 from logic_bench import BenchError, check_log, run
-from ngspice_deck import DeckError, read_figures
+from ngspice_deck import DeckError, read_figures, signoff_folders
 
 CHECK_CODE = 768
 MODEL_SOURCES = ["model/lo_model.sv", "benches/model/model_frequency.sv"]
@@ -30,12 +30,10 @@ def error_pct(model_hz, transistor_hz):
 
 
 def main():
-    root = os.getcwd()
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("model_agreement: run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set",
-              file=sys.stderr)
+    folders = signoff_folders("model_agreement")
+    if folders is None:
         return 1
+    root, folder = folders
     parameters = os.path.join(folder, "lo_model.par")
     try:
         values = characterise.characterise(root, folder)

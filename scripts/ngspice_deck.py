@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 
 
 class DeckError(Exception):
@@ -55,3 +56,12 @@ def run_deck(source, root, folder, replacements=None, name=None, clean_start=Fal
     if clean_start and "Transient op started" in result.stdout + result.stderr:
         raise OperatingPointError(f"no operating point for {name}, see {path}.log")
     return result.stdout
+
+
+def signoff_folders(command):
+    """The project's root and the run's folder of a signoff command bench, or None outside signoff."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print(f"{command}: run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
+        return None
+    return os.getcwd(), folder

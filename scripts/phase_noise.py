@@ -8,7 +8,7 @@ import math
 import os
 import sys
 
-from ngspice_deck import DeckError, read_figures, run_deck
+from ngspice_deck import DeckError, read_figures, run_deck, signoff_folders
 
 OFFSET_HZ = 1e4
 DECKS = ("benches/noise/ramp.sp", "benches/noise/comparators.sp")
@@ -33,11 +33,10 @@ def phase_noise_dbc_hz(frequency, jitter, offset=OFFSET_HZ):
 
 
 def main():
-    root = os.getcwd()
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("phase_noise: run by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
+    folders = signoff_folders("phase_noise")
+    if folders is None:
         return 1
+    root, folder = folders
     try:
         ramp = read_figures(run_deck(DECKS[0], root, folder),
                             ["frequency_hz", "slope_high_v_per_s", "slope_low_v_per_s"])
