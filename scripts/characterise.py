@@ -158,7 +158,7 @@ def characterise(root, folder):
         top = open_top(handle.read())
     with open(os.path.join(folder, "lo_top_open.sp"), "w") as handle:
         handle.write(top)
-    currents = run_deck(CURRENTS_DECK, root, folder, clean_start=True)
+    currents = run_deck(CURRENTS_DECK, root, folder)
     trips = read_figures(currents, ["trip_low_v", "trip_high_v", "window_low_v", "window_high_v"])
     inverses = read_inverses(currents)
     window = {"set window_low = 0.45": f"set window_low = {trips['window_low_v']:.6f}",
