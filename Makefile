@@ -18,7 +18,7 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-run: setup
+run: setup layout
 	$(SIGNOFF) sim $(CONFIG) wave --corner tt
 	$(PYTHON) scripts/plot_wave.py build/signoff/lo.sim.wave/spec/wave/tt doc/lo_wave.png
 

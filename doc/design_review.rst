@@ -81,7 +81,7 @@ Second reading
    * - Calibration targets. Sixty targets across 1.16 MHz lie 19.7 kHz apart. A mismatch sample whose major carry leaves a 24 kHz gap between two codes has one bench target inside the gap, which settles within 9.5 kHz, while a channel at the gap's middle misses 10 kHz.
      - high
      - The cal bench must take, for each corner and sample, every code frequency from the model and add targets at the middle of the widest in-band gaps and at both band edges.
-     - residual row (open: the model and the cal bench are not built)
+     - residual row: the cal bench adds the middles of the ten widest in-band gaps of each corner and sample and both band edges to its 60 targets; worst residual 2.83 to 4.36 kHz over 18 samples at tt, slow and fast (signoff run, model characterised on the extracted core)
    * - Trim range and mismatch. With ±15 % over corners, a current ratio of 1.65 and 8 ns of loop delay, centring the range leaves about 2 % at each end, and a 10 mV comparator offset moves the swing by 2 %.
      - high
      - The array full scale is raised to about 0.8 of the base current. The coarse unit's σ is to be tightened to about 0.3 % before the array is drawn.
@@ -89,7 +89,7 @@ Second reading
    * - First calibration window. Nothing makes start wait for the LO. A start 1 µs into power-up with the LO running from 10 µs loses 48 cycles of the first window, keeps bit 9 wrongly, and ends 50 kHz off with done set.
      - high
      - lo_cal must wait for LO edges after start and then a settling time longer than the analog start-up before its first window. Its bench gets a case whose LO starts 10 µs late.
-     - logic rows (open: lo_cal is not built)
+     - logic rows: lo_cal waits for the first LO edge and then 400 reference cycles (100 µs); lo_cal_bench's case whose LO starts 10 µs after start ends 1.6 kHz from its target (logic bench, model at tt)
    * - lo_comp_high's output on vloop. A load on vdd that is diode-limited never falls below 0.8 V at 1.32 V. A full-swing load falls 0.24 V further at 1.32 V than at 1.08 V, 144 ps at 50 µA into 30 fF, more than the whole pushing budget because it counts twice.
      - high
      - The PMOS load currents are mirrored into a node referred to ground that drives the first vloop inverter, so its active edge does not depend on vdd; the comparator has both vdd and vloop ports.

@@ -25,7 +25,7 @@ def main(folder, output):
     axes[1].plot(time * 1e6, lo, color="tab:red")
     axes[1].set_ylabel("lo (V)")
     axes[1].set_xlabel("time (us)")
-    axes[0].set_title("schematic, tt, code 512 (make run)")
+    axes[0].set_title("extracted core, tt, code 512 (make run)")
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}")

@@ -29,39 +29,48 @@ Each analog block is one hand-written SPICE subcircuit in `circuits/`. `lo_top` 
 | lo_latch | NOR SR latch and the chg and chgb drivers, on vloop | s, r, q, qb, chg, chgb, vloop, vss |
 | lo_reg | regulator for vloop (0.9 V from VREF), PMOS pass device, 39 pF of cap_cmim decoupling; the divider tap (feedback) and the amplifier gate (sense) are separate ports that lo_top joins | vref, vbn, vloop, feedback, sense, vdd, vss |
 | lo_buffer | inverter chain on an RC-filtered rail (6 kΩ rppd, 73 pF cap_cmim), driving the 0.5 pF mixer port | in, lo, vdd, vss |
+| lo_cal (`rtl/lo_cal.sv`) | calibration logic in SystemVerilog: a 3-bit Gray counter on lo, a two-flip-flop synchroniser into clk_ref, 2048-cycle windows and a successive-approximation search with a final choice of c or c + 1 | clk_ref, rst_n, lo, start, target[12:0], code[9:0], busy, done, at_limit, lo_dead |
+| lo_model (`model/lo_model.sv`) | real-number SystemVerilog model of lo_top for the logic benches and the calibration bench | enable, code[9:0], lo |
 
 The comparator outputs are high when v(inp) > v(inn). In lo_top, lo_comp_low compares vl with the ramp and sets the latch (charge), and lo_comp_high compares the ramp with vh and resets it (discharge).
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/lo.toml` that `.ci/run` made on a clean clone of this commit's circuits, with lo_core extracted from its drawn layout (capacitance only) and the other blocks as schematics with estimated wire loads, at the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle ran six fixed mismatch samples at each corner. The same run printed SIGNOFF OPEN, with every unmet or unbuilt row in `signoff/pending`, and `signoff run signoff/lo_core.toml` printed SIGNOFF PASS.
+Every figure below comes from the run of `signoff run signoff/lo.toml` that `.ci/run` made on a clean clone of commit 7ad4764, with lo_core extracted from its drawn layout (capacitance only) and the other analog blocks as schematics with estimated wire loads, at the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle and residual ran six fixed mismatch samples at each corner. The model rows come from the real-number model that the same run characterised at each corner and sample; the logic rows from lo_cal's RTL in Icarus, and the flow rows from lo_cal routed by the stock OpenROAD flow and timed by OpenSTA at its own slow and fast corners. In that run every row passed (spec, 21 of 21 items), and the run printed SIGNOFF FAIL on its faults check: the rerun of residual under the planted bit-8 fault could not run at one of its 18 runs (slow, sample 5), because the characterisation refused a DC deck after which ngspice had fallen back to its transient op, although every current had been printed before it; a run that can't run is no catch. Commit c6a9f2e lets the DC deck through (only the ramp transients need an operating point of their own). On a clean clone of that commit, `signoff run signoff/lo_core.toml` printed SIGNOFF PASS and `signoff run signoff/lo.toml --only faults` was started but had not ended when this page was written; `.ci/run` was not run whole again. On a copy with the bit-8 fault planted, the cal bench gave a residual of 26.4 to 34.7 kHz at tt over the six samples (the faults check of the run of 7ad4764).
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| lo_typical, frequency at code 512 | 9.0 to 10.16 MHz at tt | 9.69 | | | met |
-| lo_every_corner, frequency at code 512 | 7 to 13 MHz | 9.69 | 9.07 | 10.27 | met |
-| startup, to the first full swing | ≤ 10 µs | 3.85 | 4.50 | 1.82 | met |
-| trim_low, frequency at code 0 | ≤ 9.0 MHz, extracted core | 7.29 | 6.90 | 7.57 | met |
-| trim_high, frequency at code 1023 | ≥ 10.16 MHz, extracted core | 11.95 | 11.07 | 12.78 | met |
-| pushing, 1.08 to 1.32 V at code 512 | ≤ 1 %/V | 0.80 | 0.50 | 0.82 | met |
-| supply_ripple, largest spur | ≤ −40 dBc at tt | −43.4 (f0 + 2 MHz) | | | met |
-| duty_cycle, under mismatch | 47 to 53 % | 48.5 to 50.0 | 48.1 to 49.5 | 49.4 to 50.8 | met |
-| supply_current at code 512, with IREF | ≤ 600 µA at tt | 543 | | | met |
-| loop_rail_stability, lo_reg phase margin | ≥ 45° | 81.6 | 83.0 | 81.3 | met |
-| core_loop_stability, sum-node loop phase margin | ≥ 45° | 71.1 | 69.8 | 58.5 | met |
-| phase_noise at 10 kHz (stretch, estimate from .noise) | ≤ −60 dBc/Hz | −71.7 | −73.2 | −69.5 | met |
-| residual, model_agreement, logic and flow rows | | | | | not built |
+| Row | Limit | tt | slow | fast | Margin | From |
+|---|---|---|---|---|---|---|
+| lo_typical | ≥ 9 and ≤ 10.16 MHz | 9.685 |  |  | 0.4749 | extracted core with schematic blocks |
+| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.685 | 9.068 | 10.27 | 2.068 | extracted core with schematic blocks |
+| startup | ≤ 10 µs | 3.85 | 4.502 | 1.822 | 5.498 | extracted core with schematic blocks |
+| trim_low | ≤ 9 MHz | 7.286 | 6.897 | 7.571 | 1.429 | extracted core |
+| trim_high | ≥ 10.16 MHz | 11.95 | 11.07 | 12.78 | 0.9124 | extracted core |
+| residual | ≤ 10 kHz | 3.304 to 3.95 | 2.83 to 3.669 | 3.257 to 4.356 | 5.644 | model (cal bench) |
+| pushing | ≤ 1 %/V | 0.8048 | 0.4961 | 0.8206 | 0.1794 | extracted core with schematic blocks |
+| supply_ripple | ≤ −40 dBc | −43.39 |  |  | 3.39 | extracted core with schematic blocks |
+| duty_cycle | ≥ 47 and ≤ 53 % | 48.55 to 50.01 | 48.05 to 49.54 | 49.39 to 50.78 | 1.053 | extracted core with schematic blocks |
+| supply_current | ≤ 600 µA | 542.9 |  |  | 57.08 | extracted core with schematic blocks |
+| phase_noise (stretch) | ≤ −60 dBc/Hz | −71.74 | −73.24 | −69.52 | 9.52 | extracted core with schematic blocks |
+| model_agreement | ≤ 1 % | 0.9208 | 0.8818 | 0.8217 | 0.0792 | model and extracted core (model bench) |
+| logic_bench | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
+| logic_reset | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
+| flow_routing | ≤ 0 | 0 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_derate | ≥ 5 % | 5 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_setup_slow | ≥ 0 ns | 20.32 |  |  | 20.32 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_hold_slow | ≥ 0 ns | 0.359 |  |  | 0.359 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_setup_fast | ≥ 0 ns | 20.94 |  |  | 20.94 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_hold_fast | ≥ 0 ns | 0.12 |  |  | 0.12 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| loop_rail_stability | ≥ 45 ° | 81.63 | 82.98 | 81.26 | 36.26 | extracted core with schematic blocks |
+| core_loop_stability | ≥ 45 ° | 71.06 | 69.82 | 58.55 | 13.55 | extracted core with schematic blocks |
 
 | Row of `signoff/lo_core.toml` | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | core_trim_ratio, ramp current at code 1023 over code 0 | ≥ 1.65, extracted core | 1.73 | 1.73 | 1.80 | met |
 | drc, lvs | no violation, match | | | | passed |
 
-The whole LO has 217 MOS devices with fingers counted (printed by the trim bench from the netlist it ran, with the extracted core), against the plan's limit of 230. That CI run took 2422 s (40 minutes) of wall time on 8 cores while other simulations shared the machine; the longest bench is push (three transients of 3 µs at each corner). Two planted faults are caught: one of the four ramp capacitor parts left out of both the schematic and the layout, by lo_typical (12.22 MHz at tt), and a bit-8 unit of the array wired to bit 9 in the layout script, by lvs of `signoff/lo_core.toml`.
+The whole LO has 217 MOS devices with fingers counted (printed by the trim bench from the netlist it ran, with the extracted core), against the plan's limit of 230. The CI run of 7ad4764 took 5475 s (91 minutes) of wall time on 8 cores for `signoff/lo.toml` alone (2635 s for the rows, 2833 s for the planted faults), against an aim of 30 minutes; the cal bench, with its characterisation and 70 calibrations in Icarus for each of 18 corner-and-sample runs, and the planted fault that reruns it, are the largest part (listed in `signoff/pending`). Four planted faults are caught: one of the four ramp capacitor parts left out of both the schematic and the layout, by lo_typical; one of bit 8's sixteen coarse units left out of both, by residual, through the model that the characterisation builds from the faulty circuit; the synchronised Gray count decoded as binary in lo_cal, by logic_bench; and a bit-8 unit of the array wired to bit 9 in the layout script, by lvs of `signoff/lo_core.toml`.
 
-core_loop_stability comes from `signoff sim signoff/lo.toml core_stab --corner tt,slow,fast` on the extracted core, run after that bench's bias loads became the real lo_comp_high and lo_bias (the CI run, with three stand-in tails, gave 71.1, 69.8 and 58.6°).
-
-Three rows hold with less margin than the plan aimed at. supply_ripple keeps 3.4 dB, because lo_sum_amp's 1 pF Miller capacitor, which its stability at fast and code 0 needs, holds the PMOS gate line to the ground-referred sum node. pushing reads 0.80 and 0.82 %/V at tt and fast against an aim of 0.5 %/V, set now by lo_comp_high's delay over supply. supply_current is 543 of 600 µA, since the comparators draw about 265 µA for their offsets. signoff's own table of that run (`build/signoff/lo/spec/values.csv`) marks every figure "schematic", although each run's netlist holds lo_core as Magic extracted it, with its 668 wiring capacitors; the blocks other than lo_core are schematics.
+Four rows hold with less margin than the plan aimed at. model_agreement keeps 0.08 %, because the comparators' delays fall as the ramp steepens and the model carries the delay fitted at code 256 (design note on the model's loop delay). supply_ripple keeps 3.4 dB, because lo_sum_amp's 1 pF Miller capacitor, which its stability at fast and code 0 needs, holds the PMOS gate line to the ground-referred sum node. pushing reads 0.80 and 0.82 %/V at tt and fast against an aim of 0.5 %/V, set now by lo_comp_high's delay over supply. supply_current is 543 of 600 µA, since the comparators draw about 265 µA for their offsets. After a code change, the drawn core's drain wiring couples into vbn a tail of about 0.5 % that settles with 6.5 to 8.9 µs (design note on the drain wiring), so lo_cal waits 32 µs after each code change instead of the plan's 4 µs. signoff's own table of that run (`build/signoff/lo/spec/values.csv`) marks every analog figure "schematic", although each run's netlist holds lo_core as Magic extracted it; the blocks other than lo_core are schematics.
 
 ## Use
 
@@ -77,8 +86,10 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 | `make crossings` | each block's shortest bench and osc at the crossings of the specification's ranges, defined in `benches/crossings.toml`, on the schematic |
 | `make trim-mismatch` | the trim bench at tt, slow and fast under the six fixed mismatch seeds (`benches/mismatch.toml`) |
 | `make logic` | lo_cal's self-checking bench with the real-number model and its reset test in Icarus, and prints failures and unknown_outputs |
+| `make flow` | lo_cal through the kit's stock OpenROAD flow with its own timing at slow and fast, and redraws `doc/lo_cal_layout.png` |
+| `make datasheet` | redraws the datasheet's frequency and residual plots from the run folders of the last `signoff run signoff/lo.toml` |
 
-`.ci/run` runs `make test` on a fresh clone. No Debian package is needed beyond what the machine image carries (ngspice, signoff, the kit and a Python with the klayout module in `PYTHON_EXE`); the Python packages are in `requirements.txt`.
+`.ci/run` runs `make test` on a fresh clone. No Debian package is needed beyond what the machine image carries (ngspice, signoff, the kit, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`, and a Python with the klayout module in `PYTHON_EXE`); the Python packages are in `requirements.txt`.
 
 ## Verification
 
@@ -97,4 +108,11 @@ The benches are plain ngspice decks on lo_top in `benches/`. The supply comes th
 | stab | phase_margin_deg | loop gain of lo_reg at no load, the mean and the peak load, broken between the divider tap and the amplifier gate; printed only when all three loads cross 0 dB |
 | core_stab | phase_margin_deg | loop gain of the sum-node loop (lo_sum_amp and lo_core) at codes 0 and 1023, broken between the amplifier output and the PMOS gate line, from a voltage and a current injection |
 
-`signoff/lo_core.toml` judges the drawn core alone: DRC, LVS, its extraction and the row core_trim_ratio (ramp current at code 1023 over code 0, at least 1.65, from the DC bench core_range). The model and the calibration logic are not built yet; their rows stand in `signoff/pending`. The block runs of the design review and their results are in `doc/design_review.rst`, the ports and characteristics in `doc/datasheet.md`, and each design failure met so far, with its cause and fix, in `doc/notes/`.
+| model | error_pct | a command bench: the characterisation (below), then the model in Icarus at code 768 against a transistor transient at code 768, where the model was not fitted |
+| cal | residual_khz | a command bench: the characterisation, then lo_cal and the model in Icarus for 60 targets evenly spread over the band with both edges and the middles of the ten widest gaps between neighbouring code frequencies of that corner and sample; the worst \|f − target\| |
+| logic | failures, unknown_outputs | lo_cal's self-checking bench around the model and its reset test, in Icarus, at no corner |
+| flow | route_violations, derate_pct, setup and hold slack at slow and fast | lo_cal through the stock OpenROAD flow, then OpenSTA one corner at a time with a 5 % derate, at no corner |
+
+The characterisation (`scripts/characterise.py`) writes the model's parameters at the run's corner and seed, on the netlist that signoff gives the run: DC sweeps of lo_top with the ramp and the steering held give the comparators' trip points and each bit's current in both directions, and one transient at code 256 gives C·ΔV and the loop delay. Each bench that needs the parameters runs it itself. `doc/lo_cal.md` describes lo_cal, the model and the logic benches, and `doc/lo_cal_flow.md` the flow.
+
+`signoff/lo_core.toml` judges the drawn core alone: DRC, LVS, its extraction and the row core_trim_ratio (ramp current at code 1023 over code 0, at least 1.65, from the DC bench core_range). The block runs of the design review and their results are in `doc/design_review.rst`, the ports and characteristics in `doc/datasheet.md`, and each design failure met so far, with its cause and fix, in `doc/notes/`.

@@ -1,17 +1,27 @@
 # LO datasheet
 
-The LO is a current-ramp relaxation oscillator for 9.0 to 10.16 MHz. A 10-bit code sets the ramp current and so the frequency, and the calibration logic (not built yet) will search the code against a count of LO cycles. All figures on this page come from the `signoff run signoff/lo.toml` run that the README's results table names, with lo_core extracted from its drawn layout and the other blocks as schematics, unless a row names another run.
+The LO is a self-calibrating current-ramp relaxation oscillator for 9.0 to 10.16 MHz, the local oscillator of an AM tuner with a 10.7 MHz IF. A 10-bit code sets the ramp current and so the frequency, and the calibration logic lo_cal counts LO cycles against a 4 MHz reference and searches the code by successive approximation, so that the LO lands within 10 kHz of the programmed channel. The analog part (lo_top) is transistors in IHP SG13G2 with sg13_lv devices, cap_cmim and rppd; lo_core is drawn, and every row runs on its extracted netlist. lo_cal is synthesisable SystemVerilog on sg13g2_stdcell.
+
+Unless a row names another run, every figure on this page comes from `signoff run signoff/lo.toml` as `.ci/run` made it on a clean clone of the commit that the README's results name: lo_core extracted from its drawn layout (capacitance only), the other analog blocks as schematics with estimated wire loads, lo_cal as RTL in Icarus and as a routed netlist in OpenSTA, and the real-number model characterised in the same run at each corner and seed.
 
 ## Pins
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| vdd | supply | 1.08 to 1.32 V | analog supply, shared with switching logic |
-| vss | supply | 0 V | ground |
-| iref | input | 10 µA into the pin | bench reference current; every bias of the LO is mirrored from it |
-| vref | input | 1.0 V | bench reference voltage for the thresholds and for vloop |
-| code0..code9 | input | CMOS on vdd | trim code, code9 the most significant bit |
-| lo | output | 0 to the filtered rail (about vdd − 45 mV) | LO output to the mixer port, 0.5 pF |
+| Pin | Block | Direction | Level | Function |
+|---|---|---|---|---|
+| vdd | lo_top | supply | 1.08 to 1.32 V | analog supply, shared with switching logic |
+| vss | lo_top | supply | 0 V | ground |
+| iref | lo_top | input | 10 µA into the pin | bench reference current; every bias of the LO is mirrored from it |
+| vref | lo_top | input | 1.0 V | bench reference voltage for the thresholds and for vloop |
+| code0..code9 | lo_top | input | CMOS on vdd | trim code, code9 the most significant bit; driven by lo_cal's code |
+| lo | lo_top | output | 0 to the filtered rail (about vdd − 45 mV) | LO output to the mixer port, 0.5 pF; also lo_cal's lo input |
+| clk_ref | lo_cal | input | CMOS | 4 MHz reference clock |
+| rst_n | lo_cal | input | CMOS, low active | asserted asynchronously, released synchronously to clk_ref |
+| start | lo_cal | input | CMOS | a rising edge starts a calibration |
+| target[12:0] | lo_cal | input | CMOS | round(f × 2048 / 4 MHz): 4608 at 9.0 MHz to 5202 at 10.16 MHz, held during a calibration |
+| code[9:0] | lo_cal | output | CMOS | trim code; 512 after reset |
+| busy, done | lo_cal | output | CMOS | calibrating; calibration finished (held until the next start or reset) |
+| at_limit | lo_cal | output | CMOS | set with done when the result is code 0 or 1023 |
+| lo_dead | lo_cal | output | CMOS | set with done when the LO gave no edge within 64 µs or a window counted zero; code is then 512 |
 
 ## Operating conditions
 
@@ -21,38 +31,82 @@ The LO is a current-ramp relaxation oscillator for 9.0 to 10.16 MHz. A 10-bit co
 | temperature | −40 to 125 °C |
 | load on lo | 0.5 pF |
 | thresholds | VL = 0.3 V and VH = 0.8 V from VREF |
-| timing capacitor | 2 pF cap_cmim, plus 88 fF of extracted core wiring, about 20 fF of route to the comparators and their input gates |
+| timing capacitor | 2 pF cap_cmim in four parts, with the extracted core wiring and the comparators' inputs 2.29 pF at tt (model characterisation) |
 | internal loop rail | vloop = 0.9 V from VREF |
+| reference clock | 4 MHz |
+
+## Results
+
+Corners: tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Margin is the distance to the limit from the worst figure, in the row's unit.
+
+| Row | Limit | tt | slow | fast | Margin | From |
+|---|---|---|---|---|---|---|
+| lo_typical | ≥ 9 and ≤ 10.16 MHz | 9.685 |  |  | 0.4749 | extracted core with schematic blocks |
+| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.685 | 9.068 | 10.27 | 2.068 | extracted core with schematic blocks |
+| startup | ≤ 10 µs | 3.85 | 4.502 | 1.822 | 5.498 | extracted core with schematic blocks |
+| trim_low | ≤ 9 MHz | 7.286 | 6.897 | 7.571 | 1.429 | extracted core |
+| trim_high | ≥ 10.16 MHz | 11.95 | 11.07 | 12.78 | 0.9124 | extracted core |
+| residual | ≤ 10 kHz | 3.304 to 3.95 | 2.83 to 3.669 | 3.257 to 4.356 | 5.644 | model (cal bench) |
+| pushing | ≤ 1 %/V | 0.8048 | 0.4961 | 0.8206 | 0.1794 | extracted core with schematic blocks |
+| supply_ripple | ≤ −40 dBc | −43.39 |  |  | 3.39 | extracted core with schematic blocks |
+| duty_cycle | ≥ 47 and ≤ 53 % | 48.55 to 50.01 | 48.05 to 49.54 | 49.39 to 50.78 | 1.053 | extracted core with schematic blocks |
+| supply_current | ≤ 600 µA | 542.9 |  |  | 57.08 | extracted core with schematic blocks |
+| phase_noise (stretch) | ≤ −60 dBc/Hz | −71.74 | −73.24 | −69.52 | 9.52 | extracted core with schematic blocks |
+| model_agreement | ≤ 1 % | 0.9208 | 0.8818 | 0.8217 | 0.0792 | model and extracted core (model bench) |
+| logic_bench | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
+| logic_reset | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
+| flow_routing | ≤ 0 | 0 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_derate | ≥ 5 % | 5 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_setup_slow | ≥ 0 ns | 20.32 |  |  | 20.32 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_hold_slow | ≥ 0 ns | 0.359 |  |  | 0.359 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_setup_fast | ≥ 0 ns | 20.94 |  |  | 20.94 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_hold_fast | ≥ 0 ns | 0.12 |  |  | 0.12 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| loop_rail_stability | ≥ 45 ° | 81.63 | 82.98 | 81.26 | 36.26 | extracted core with schematic blocks |
+| core_loop_stability | ≥ 45 ° | 71.06 | 69.82 | 58.55 | 13.55 | extracted core with schematic blocks |
 
 ## Frequency against code
 
-The ramp current is a base current plus a binary array whose full scale is 0.73 to 0.80 of the base over the corners (core_dc, schematic). Bits 4 to 9 switch 1 to 32 coarse units, and bits 0 to 3 switch coarse units that a PMOS turn-around feeds at a sixteenth of a unit's current. An off bit's current goes to vdd, so its units stay saturated. What the drain wiring of the drawn core still couples into vbn at a code change recovers through the reference diode: after bit 9 alone turns on, the LO frequency is 0.27 to 0.28 % low at 4 µs and within 0.02 % 21.3 µs (tt) and 27.2 µs (fast) after the step, with a time constant of 6.5 to 8.9 µs (code_jump, whole LO, extracted core; design note on code settling). The charge source runs all the time and the discharge source sinks twice its current while chgb is high. The period is T = 2·C·ΔV/I + 4·td, where td is the mean delay of one turn-around.
+The ramp current is a base current plus a binary array whose full scale is 0.73 to 0.80 of the base over the corners. Bits 4 to 9 switch 1 to 32 coarse units, and bits 0 to 3 switch coarse units that a PMOS turn-around feeds at a sixteenth of a unit's current. An off bit's current goes to vdd, so its units stay saturated. The charge source runs all the time and the discharge source sinks twice its current while chgb is high. Each half period is C·ΔV/I(code) plus a loop delay of about 6.2 ns (model characterisation at tt), which holds the comparator and latch delays twice, once for the overshoot past the threshold and once for the way back.
 
-| Corner | code 0 (MHz) | code 512 (MHz) | code 1023 (MHz) |
-|---|---|---|---|
-| tt | 7.29 | 9.69 | 11.95 |
-| slow | 6.90 | 9.07 | 11.07 |
-| fast | 7.57 | 10.27 | 12.78 |
+![frequency against code](lo_frequency.png)
 
-Every corner covers 9.0 to 10.16 MHz with margin at both ends. A step of one LSB is about 5 kHz at mid-band, and the steps at the carries 15 to 16, 255 to 256 and 511 to 512 are 0.57 to 0.92 LSB at tt, slow and fast and 0.36 to 1.14 LSB over six mismatch seeds at tt (core_dc, schematic). The calibration logic must wait 32 µs after each code change and 100 µs after the first LO edges before it counts (design note on code settling).
+The curves are the model at each corner, from the parameters that the model bench characterised in the CI run; the points are the transistor transients of the same run (trim at codes 0 and 1023, the characterisation at 256, osc at 512 and the model bench at 768). The model runs 0.5 % fast at code 0 and 0.6, 0.9 and 0.8 to 1.2 % slow at codes 512, 768 and 1023 against these points (tt, slow and fast alike within 0.4 %), since the comparators' delays fall as the ramp steepens and the model keeps the delay fitted at code 256 (design note on the model's loop delay); model_agreement judges code 768. The widest gap between neighbouring code frequencies in the band is 4.4 to 6.8 kHz, about one LSB (cal bench, every corner and sample).
+
+After a code change the frequency moves to the new code within about one period, and a tail of about 0.5 % (for 0 to 512) follows with a time constant of 6.5 to 8.9 µs, set by what the drain wiring of the drawn array couples into vbn (code_jump, whole LO, extracted core; design note on code settling). lo_cal therefore waits 32 µs after each code change, and 100 µs after the first LO edges at power-up.
+
+## Calibration
+
+| Step | Reference cycles | Time |
+|---|---|---|
+| power-up wait after the first LO edge | 400 | 100 µs |
+| window | 2048 | 512 µs |
+| wait after each code change | 128 | 32 µs |
+| search: bits 9 to 0, then codes c and c + 1 | 12 windows, 11 code waits | |
+| whole calibration from the rising edge of start | 26400 | 6.60 ms |
+| dead LO, from the rising edge of start to done with lo_dead | 259 | 64.8 µs |
+
+One count of a window is 1.95 kHz. The search keeps a bit when the window count is at or below the target, then counts c and c + 1 and keeps the nearer, so the result lies within half a code step plus about one count of the target.
+
+![residual after calibration](lo_residual.png)
+
+The residual is |f − target| on the model, for 60 targets evenly spread over the band with both band edges, plus the middles of the ten widest gaps between neighbouring code frequencies of that corner and sample, at each corner and each of the six mismatch samples (cal bench).
+
+## Waveform
+
+![ramp and lo](lo_wave.png)
+
+The ramp and the LO output at tt and code 512, from `make run` (whole LO, extracted core).
 
 ## Supply and noise
 
-| Quantity | tt | slow | fast |
-|---|---|---|---|
-| pushing, 1.08 to 1.32 V (%/V) | 0.80 | 0.50 | 0.82 |
-| largest spur with 20 mV of 2 MHz on vdd (dBc) | −43.4 | | |
-| supply current at code 512, with IREF (µA) | 543 | | |
-| phase noise at 10 kHz, estimate from .noise (dBc/Hz) | −71.7 | −73.2 | −69.5 |
-
 The phase noise is an estimate: ngspice's devices are silent in a transient, so each comparator's input noise comes from `.noise` at its own trip point and is referred to timing jitter through the ramp slope before that threshold, both taken at the same corner (σT = 2·√(σh²/Sh² + σl²/Sl²)).
-
-## Start-up and duty cycle
-
-The LO starts within 3.85 µs at tt, 4.50 µs at slow and 1.82 µs at fast after a 1 µs ramp of the supply and the references. Its duty cycle stays within 48.1 to 50.8 % over six mismatch samples at each corner, without trimming.
 
 ## Layout
 
 lo_core is drawn by `scripts/draw_core.py` in 404 µm by 810 µm: the unit array in a common-centroid grid with the reference and base devices at its centre, a dummy ring of poly that forms no transistor, and the ramp capacitor in four symmetric parts. It passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/lo_core.toml`). The drawn core is described in `doc/lo_core_layout.md`.
 
 ![lo_core layout](lo_core_layout.png)
+
+lo_cal goes through the kit's stock OpenROAD flow (`scripts/flow.sh`, described in `doc/lo_cal_flow.md`).
+
+![lo_cal layout](lo_cal_layout.png)

@@ -6,7 +6,7 @@ The LO domain holds only a 3-bit Gray counter clocked by lo and reset asynchrono
 
 rst_n clears every flip-flop of lo_cal at once and is released into the clk_ref domain through a two-stage synchroniser. The Gray counter leaves reset on its own, at the next LO edge, and its first step changes only one bit, so a release close to an LO edge leaves it at 000 or 001. A rising edge of start, synchronised through two flip-flops, starts a calibration; a start during a calibration begins a new one.
 
-lo and clk_ref are asynchronous. Only two paths cross between them: the three Gray counter bits into their first synchronising flip-flops, and rst_n into the reset synchroniser and the Gray counter's asynchronous reset. Both are false paths for timing. The synchronised reset drives the asynchronous reset of every other clk_ref flip-flop.
+lo and clk_ref are asynchronous. Only two paths cross between them: the three Gray counter bits into their first synchronising flip-flops, and rst_n into the reset synchroniser and the Gray counter's asynchronous reset. The flow bounds both at one lo period and leaves out their hold checks (lo_cal flow, section Constraints). The synchronised reset drives the asynchronous reset of every other clk_ref flip-flop.
 
 ## Ports
 

@@ -71,17 +71,17 @@ The script exits non-zero and prints no figure when a step of the flow fails, wh
 
 ## Results
 
-The figures below come from `signoff sim signoff/lo.toml flow --corner tt` on the `rtl/lo_cal.sv` of this commit. The flow's steps took 232 s of wall time and the whole bench 4 min 47 s.
+The figures below come from the flow bench of the CI run that the README's results name (`signoff run signoff/lo.toml` on a clean clone of commit 7ad4764, whose lo_cal waits 128 reference cycles after a code change). An earlier `signoff sim signoff/lo.toml flow --corner tt` on the RTL with a 16-cycle wait gave 20.323, 0.354, 20.946 and 0.117 ns, and took 4 min 47 s.
 
 | Figure | Limit | Result |
 |---|---|---|
 | route_violations | 0 | 0 |
 | derate_pct | at least 5 % | 5 |
-| setup_slack_slow_ns | at least 0 | 20.323 |
-| hold_slack_slow_ns | at least 0 | 0.354 |
-| setup_slack_fast_ns | at least 0 | 20.946 |
-| hold_slack_fast_ns | at least 0 | 0.117 |
+| setup_slack_slow_ns | at least 0 | 20.317 |
+| hold_slack_slow_ns | at least 0 | 0.359 |
+| setup_slack_fast_ns | at least 0 | 20.944 |
+| hold_slack_fast_ns | at least 0 | 0.120 |
 
-The worst setup slack is rst_n into the Gray counter's reset, against the one-period bound with the 50 ns input delay; the worst register-to-register setup slack in clk_ref is 195.3 ns at slow. The worst hold slack at both corners is on lo_binary_last[2]. The block has 1071 cells without filler (78 flip-flops, 28 clock buffers, 100 repair buffers), 13 926 µm² of cell area, on a die of 228.8 µm × 228.8 µm with a core of 36 560 µm².
+In the earlier run the worst setup slack was rst_n into the Gray counter's reset, against the one-period bound with the 50 ns input delay; the worst register-to-register setup slack in clk_ref was 195.3 ns at slow, and the worst hold slack at both corners was on lo_binary_last[2]. The block had 1071 cells without filler (78 flip-flops, 28 clock buffers, 100 repair buffers), 13 926 µm² of cell area, on a die of 228.8 µm × 228.8 µm with a core of 36 560 µm².
 
 ![lo_cal routed](lo_cal_layout.png)
