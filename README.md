@@ -36,7 +36,7 @@ The comparator outputs are high when v(inp) > v(inn). In lo_top, lo_comp_low com
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/lo.toml` that `.ci/run` made on a clean clone of commit 7ad4764, with lo_core extracted from its drawn layout (capacitance only) and the other analog blocks as schematics with estimated wire loads, at the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle and residual ran six fixed mismatch samples at each corner. The model rows come from the real-number model that the same run characterised at each corner and sample; the logic rows from lo_cal's RTL in Icarus, and the flow rows from lo_cal routed by the stock OpenROAD flow and timed by OpenSTA at its own slow and fast corners. In that run every row passed (spec, 21 of 21 items), and the run printed SIGNOFF FAIL on its faults check: the rerun of residual under the planted bit-8 fault could not run at one of its 18 runs (slow, sample 5), because the characterisation refused a DC deck after which ngspice had fallen back to its transient op, although every current had been printed before it; a run that can't run is no catch. Commit c6a9f2e lets the DC deck through (only the ramp transients need an operating point of their own). On a clean clone of that commit, `signoff run signoff/lo_core.toml` printed SIGNOFF PASS and `signoff run signoff/lo.toml --only faults` was started but had not ended when this page was written; `.ci/run` was not run whole again. On a copy with the bit-8 fault planted, the cal bench gave a residual of 26.4 to 34.7 kHz at tt over the six samples (the faults check of the run of 7ad4764), and, with the characterisation of c6a9f2e, 2.7 to 19.9 kHz at slow (`signoff sim signoff/lo.toml cal --corner slow`, six samples, two over the limit; at slow the gap that the fault opens at codes 511 to 512 lies near the lower band edge, and in four samples the widest in-band gap was 4.4 kHz or less, so that gap lay outside the band); slow sample 5 ran.
+Every figure below comes from the run of `signoff run signoff/lo.toml` that `.ci/run` made on a clean clone of commit 7ad4764, with lo_core extracted from its drawn layout (capacitance only) and the other analog blocks as schematics with estimated wire loads, at the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle and residual ran six fixed mismatch samples at each corner. The model rows come from the real-number model that the same run characterised at each corner and sample; the logic rows from lo_cal's RTL in Icarus, and the flow rows from lo_cal routed by the stock OpenROAD flow and timed by OpenSTA at its own slow and fast corners. In that run every row passed (spec, 21 of 21 items), and the run printed SIGNOFF FAIL on its faults check: the rerun of residual under the planted bit-8 fault could not run at one of its 18 runs (slow, sample 5), because the characterisation refused a DC deck after which ngspice had fallen back to its transient op, although every current had been printed before it; a run that can't run is no catch. Commit c6a9f2e lets the DC deck through (only the ramp transients need an operating point of their own). On a clean clone of that commit, `signoff run signoff/lo_core.toml` printed SIGNOFF PASS and `signoff run signoff/lo.toml --only faults` was started but had not ended when this page was written (its rerun of residual under the bit-8 fault had by then run every tt and slow sample and two at fast, slow sample 5 included, with 26.4 to 34.7 kHz at tt, 15.7 and 19.9 kHz at slow samples 1 and 3, and 28.9 kHz at fast sample 2); `.ci/run` was not run whole again. On a copy with the bit-8 fault planted, the cal bench gave a residual of 26.4 to 34.7 kHz at tt over the six samples (the faults check of the run of 7ad4764), and, with the characterisation of c6a9f2e, 2.7 to 19.9 kHz at slow (`signoff sim signoff/lo.toml cal --corner slow`, six samples, two over the limit; at slow the gap that the fault opens at codes 511 to 512 lies near the lower band edge, and in four samples the widest in-band gap was 4.4 kHz or less, so that gap lay outside the band); slow sample 5 ran.
 
 | Row | Limit | tt | slow | fast | Margin | From |
 |---|---|---|---|---|---|---|
