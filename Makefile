@@ -1,5 +1,6 @@
-PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+BASE_PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 SIGNOFF ?= signoff
@@ -11,10 +12,12 @@ CROSSINGS = slow,fast_hot_low,slow_hot_low,typical_hot_low,fast_cold_high,fast_p
 
 .PHONY: setup run test bench review layout crossings trim-mismatch logic flow datasheet clean
 
-setup: build/setup.stamp
+setup: $(VENV)/setup.stamp
 
-build/setup.stamp: requirements.txt
-	mkdir -p build
+# a virtual environment of the project's own, since the system python may refuse pip
+$(VENV)/setup.stamp: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
@@ -24,16 +27,22 @@ run: setup layout
 
 layout: build/gds/lo_core.gds doc/lo_core_layout.png
 
-build/gds/lo_core.gds: scripts/draw_core.py
-	$(KLAYOUT_PYTHON) scripts/draw_core.py
+# The kit's PCell library writes a module into the temporary folder and deletes it after loading,
+# so two builds that share one folder race; each build gets a folder of its own.
+build/gds/lo_core.gds: scripts/draw_core.py $(VENV)/setup.stamp
+	mkdir -p build/tmp
+	folder=$$(mktemp -d "$(CURDIR)/build/tmp/layout.XXXXXX") && \
+	  TMPDIR=$$folder $(PYTHON) scripts/draw_core.py; status=$$?; rm -rf "$$folder"; exit $$status
 
 doc/lo_core_layout.png: build/gds/lo_core.gds scripts/plot_layout.py
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/lo_core.gds $@
+	$(PYTHON) scripts/plot_layout.py build/gds/lo_core.gds $@
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/lo_core.toml
+	@for config in $(CONFIG) signoff/lo_core.toml; do \
+	  start=$$(date +%s); $(SIGNOFF) run $$config; status=$$?; \
+	  echo "$$config wall time: $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ] || exit $$status; \
+	done
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
@@ -55,12 +64,12 @@ crossings: setup
 trim-mismatch: setup
 	$(SIGNOFF) sim benches/mismatch.toml trim --corner tt,slow,fast --samples 6 --out build/trim_mismatch
 
-logic:
+logic: setup
 	$(PYTHON) scripts/logic_bench.py
 
 flow: setup
 	bash scripts/flow.sh build/flow
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/flow/results/ihp-sg13g2/lo_cal/base/6_final.gds doc/lo_cal_layout.png 600 600
+	$(PYTHON) scripts/plot_layout.py build/flow/results/ihp-sg13g2/lo_cal/base/6_final.gds doc/lo_cal_layout.png 600 600
 
 datasheet: setup
 	$(PYTHON) scripts/plot_datasheet.py --spec build/signoff/lo/spec

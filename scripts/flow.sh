@@ -53,6 +53,6 @@ for corner in slow fast; do
 done
 
 # figures
-python3 "$root/scripts/flow_report.py" \
+"$root/build/venv/bin/python" "$root/scripts/flow_report.py" \
   --route-log "$logs/5_2_route.log" --route-drc "$reports/5_route_drc.rpt" \
   --sta slow "$work/sta_slow.rpt" --sta fast "$work/sta_fast.rpt"
