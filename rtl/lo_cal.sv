@@ -2,7 +2,7 @@ module lo_cal (
   input  logic        clk_ref,   // 4 MHz reference
   input  logic        rst_n,     // asserted asynchronously, released synchronously to clk_ref
   input  logic        lo,        // LO output; clocks only the 3-bit Gray counter
-  input  logic        start,     // a rising edge (synchronised into clk_ref) starts a calibration
+  input  logic        start,     // a rising edge starts a calibration once start has been low after reset
   input  logic [12:0] target,    // round(f_target * 2048 / 4 MHz); held during a calibration
   output logic [9:0]  code,
   output logic        busy,
@@ -11,7 +11,7 @@ module lo_cal (
   output logic        lo_dead);
 
   // waits from the design note "Ramp current settles slowly after a code change",
-  // section "Waits for the calibration logic"
+  // section "Waits for the calibration logic"; the benches take them from here
   localparam int POWER_UP_WAIT = 400;    // reference cycles (100 us) after the first LO edges
   localparam int CODE_WAIT = 128;        // reference cycles (32 us) after each code change
   localparam int WINDOW = 2048;          // reference cycles counted in one window
@@ -20,6 +20,10 @@ module lo_cal (
   localparam int LO_TIMEOUT = 256;
 
   localparam logic [9:0] MIDDLE_CODE = 10'd512;
+
+  // the waits load an 11-bit timer
+  if (CODE_WAIT < 1 || CODE_WAIT > 2048 || POWER_UP_WAIT < 1 || POWER_UP_WAIT > 2048)
+    $error("lo_cal: CODE_WAIT and POWER_UP_WAIT must lie in 1 to 2048");
 
   typedef enum logic [2:0] {
     IDLE,
@@ -82,14 +86,16 @@ module lo_cal (
   assign lo_edges = lo_binary - lo_binary_last;
 
   // start edge
+  // The synchroniser leaves reset as if start were high, so a start that is high when
+  // reset ends has to fall and rise again before it starts a calibration.
   logic start_meta, start_sync, start_last;
   logic start_pulse;
 
   always_ff @(posedge clk_ref or negedge reset_sync_n)
     if (!reset_sync_n) begin
-      start_meta <= 1'b0;
-      start_sync <= 1'b0;
-      start_last <= 1'b0;
+      start_meta <= 1'b1;
+      start_sync <= 1'b1;
+      start_last <= 1'b1;
     end else begin
       start_meta <= start;
       start_sync <= start_meta;
@@ -103,17 +109,23 @@ module lo_cal (
   phase_t phase;
   logic [10:0] timer;
   logic [12:0] window_count;
-  logic [12:0] lower_count;
+  logic [12:0] last_count;
   logic [3:0] bit_index;
   logic [9:0] trial_bit;
   logic [12:0] lower_error, upper_error;
   logic window_high;
+  logic lo_stopped;
 
   always_comb begin
     trial_bit = 10'd1 << bit_index;
     window_high = window_count > target;
-    lower_error = (lower_count > target) ? lower_count - target : target - lower_count;
+    // in the last phase the window before counted c
+    lower_error = (last_count > target) ? last_count - target : target - last_count;
     upper_error = window_high ? window_count - target : target - window_count;
+    // In DECIDE, lo_edges holds the first reference cycle after the window. A running LO
+    // gives an edge in every cycle, since it runs above 4 MHz, and no code runs at twice the
+    // frequency of another, so neither test fires on it.
+    lo_stopped = lo_edges == 3'd0 || {window_count, 1'b0} < {1'b0, last_count};
   end
 
   always_ff @(posedge clk_ref or negedge reset_sync_n)
@@ -122,7 +134,7 @@ module lo_cal (
       phase <= SEARCH;
       timer <= 11'd0;
       window_count <= 13'd0;
-      lower_count <= 13'd0;
+      last_count <= 13'd0;
       bit_index <= 4'd9;
       code <= MIDDLE_CODE;
       busy <= 1'b0;
@@ -133,6 +145,7 @@ module lo_cal (
       state <= WAIT_LO;
       phase <= SEARCH;
       timer <= 11'(LO_TIMEOUT - 1);
+      last_count <= 13'd0;
       bit_index <= 4'd9;
       code <= MIDDLE_CODE;
       busy <= 1'b1;
@@ -174,9 +187,10 @@ module lo_cal (
           else timer <= timer - 11'd1;
         end
 
+        // an LO that stopped ends the calibration at the untrimmed middle code: no edge in
+        // the cycle after the window, or less than half the count of the window before
         DECIDE:
-          if (window_count == 13'd0) begin
-            // a dead LO ends the calibration at the untrimmed middle code
+          if (lo_stopped) begin
             state <= IDLE;
             code <= MIDDLE_CODE;
             busy <= 1'b0;
@@ -185,6 +199,7 @@ module lo_cal (
           end else begin
             state <= SETTLE;
             timer <= 11'(CODE_WAIT - 1);
+            last_count <= window_count;
             case (phase)
               // keep the trial bit when the count is at or below target
               SEARCH:
@@ -205,7 +220,6 @@ module lo_cal (
                   at_limit <= 1'b1;
                 end else begin
                   phase <= COUNT_UPPER;
-                  lower_count <= window_count;
                   code <= code + 10'd1;
                 end
 

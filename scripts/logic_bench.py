@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 PARAMETERS = "tests/cases/lo_model_tt.par"
+INCLUDES = "benches/logic"
 
 # name, sources, result line, line printed for each failed check
 BENCHES = [
@@ -65,7 +66,7 @@ def run_bench(folder, name, sources, result, detail, parameters):
         if not os.path.exists(source):
             raise BenchError(f"{name}: no file {source}")
     image = os.path.join(folder, f"{name}.vvp")
-    run(["iverilog", "-g2012", "-o", image, "-s", name] + sources, os.path.join(folder, f"{name}.compile.log"))
+    run(["iverilog", "-g2012", "-I", INCLUDES, "-o", image, "-s", name] + sources, os.path.join(folder, f"{name}.compile.log"))
     log = run(["vvp", "-n", image, f"+parameters={parameters}"], os.path.join(folder, f"{name}.log"))
     check_log(log)
     value = parse_result(log, result, detail)

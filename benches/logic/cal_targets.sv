@@ -5,8 +5,6 @@
 module cal_targets;
   localparam real REFERENCE_HZ = 4.0e6;
   localparam real REFERENCE_NS = 1.0e9 / REFERENCE_HZ;
-  // a calibration takes about 25200 reference cycles
-  localparam int LONGEST_CYCLES = 30000;
 
   logic clk_ref = 1'b0;
   logic rst_n;
@@ -54,7 +52,10 @@ module cal_targets;
 
   initial begin
     reg [8*1024-1:0] file_name;
-    int cycles;
+    int cycles, longest_cycles;
+
+    // a calibration that is not done after this many reference cycles has hung
+    longest_cycles = cal.POWER_UP_WAIT + 12 * cal.WINDOW + 11 * cal.CODE_WAIT + cal.LO_TIMEOUT + 64;
 
     if (!$value$plusargs("parameters=%s", file_name))
       $fatal(1, "cal_targets: no +parameters=FILE");
@@ -75,7 +76,7 @@ module cal_targets;
       repeat (4) @(negedge clk_ref);
       start = 1'b0;
       cycles = 4;
-      while (!done && cycles < LONGEST_CYCLES) begin
+      while (!done && cycles < longest_cycles) begin
         @(negedge clk_ref);
         cycles++;
       end

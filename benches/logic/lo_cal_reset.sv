@@ -91,13 +91,32 @@ module lo_cal_reset;
     #(REFERENCE_NS / 3.0) rst_n = 1'b1;
     check_cycles(10, "after the second release");
 
+    // start held high through a third reset and its release
+    start = 1'b1;
+    #(REFERENCE_NS / 4.0) rst_n = 1'b0;
+    #1.0 check_outputs("reset with start high");
+    check_cycles(5, "reset with start high, clock running");
+    #(REFERENCE_NS / 3.0) rst_n = 1'b1;
+    check_cycles(20, "after release, start held high");
+
+    // start falls and rises, and the LO stops in the first window
+    start = 1'b0;
+    check_cycles(4, "start low");
+    lo_on = 1'b1;
+    start = 1'b1;
+    check_cycles(4, "start after it fell");
+    start = 1'b0;
+    check_cycles(1400, "calibrating again");
+    lo_on = 1'b0;
+    check_cycles(1100, "LO stopped in a window");
+
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
 
   initial begin
-    #(1.0e6);
-    $fatal(1, "lo_cal_reset: time limit of 1 ms reached");
+    #(2.0e6);
+    $fatal(1, "lo_cal_reset: time limit of 2 ms reached");
   end
 
 endmodule
