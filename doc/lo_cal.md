@@ -1,10 +1,12 @@
 # lo_cal: calibration logic
 
-lo_cal sets the LO's 10-bit code so that its frequency lands on a target given in counts of a 2048-cycle window of the 4 MHz reference. It counts LO cycles over a window, searches the code by successive approximation from the untrimmed middle code 512, and then chooses the nearer of the last two neighbouring codes. It is synthesisable SystemVerilog in one file for the stock OpenROAD flow and sg13g2_stdcell.
+lo_cal sets the LO's 10-bit code so that its frequency lands on a target given in counts of a 2048-cycle window of the 4 MHz reference. It counts LO cycles over a window, searches the code by successive approximation from the untrimmed middle code 512, and then chooses the nearer of the last two neighbouring codes. It ends with lo_dead instead when the LO does not start or stops during the calibration. It is synthesisable SystemVerilog in one file for the stock OpenROAD flow and sg13g2_stdcell.
 
 The LO domain holds only a 3-bit Gray counter clocked by lo and reset asynchronously by rst_n. Everything else runs on clk_ref. The Gray count crosses into clk_ref through two flip-flops, is converted to binary, and each cycle adds its difference from the previous cycle, modulo 8, to a 13-bit window count. At most 3.5 LO edges fall in one reference cycle (14 MHz at the fast corner and code 1023), so the difference never wraps, and a window of 2048 cycles holds at most 7168 counts. Since one Gray bit changes at a time, a sample taken during a change is off by one edge at most, and the next sample takes that edge back.
 
-rst_n clears every flip-flop of lo_cal at once and is released into the clk_ref domain through a two-stage synchroniser. The Gray counter leaves reset on its own, at the next LO edge, and its first step changes only one bit, so a release close to an LO edge leaves it at 000 or 001. A rising edge of start, synchronised through two flip-flops, starts a calibration; a start during a calibration begins a new one.
+rst_n clears every flip-flop of lo_cal at once and is released into the clk_ref domain through a two-stage synchroniser. The Gray counter leaves reset on its own, at the next LO edge, and its first step changes only one bit, so a release close to an LO edge leaves it at 000 or 001.
+
+A rising edge of start, synchronised through two flip-flops, starts a calibration. The start synchroniser leaves reset as if start were high, so start has to be seen low after reset before a rising edge counts: a start held high through a reset starts nothing until it has fallen and risen again. A start edge during a calibration begins a new one at once, from code 512 and the first LO edge, with the target then present.
 
 lo and clk_ref are asynchronous. Only two paths cross between them: the three Gray counter bits into their first synchronising flip-flops, and rst_n into the reset synchroniser and the Gray counter's asynchronous reset. The flow bounds both at one lo period and leaves out their hold checks (lo_cal flow, section Constraints). The synchronised reset drives the asynchronous reset of every other clk_ref flip-flop.
 
@@ -15,13 +17,13 @@ lo and clk_ref are asynchronous. Only two paths cross between them: the three Gr
 | clk_ref | input | 1 | 4 MHz reference clock |
 | rst_n | input | 1 | reset, low active, asserted asynchronously and released synchronously to clk_ref |
 | lo | input | 1 | LO output; clocks only the Gray counter |
-| start | input | 1 | a rising edge starts a calibration |
+| start | input | 1 | a rising edge starts a calibration, once start has been low after reset |
 | target | input | 13 | round(f_target × 2048 / 4 MHz), 4608 (9.0 MHz) to 5202 (10.16 MHz), held during a calibration |
 | code | output | 10 | LO trim code; 512 after reset |
 | busy | output | 1 | high while calibrating |
 | done | output | 1 | set when a calibration ends, held until the next start or reset |
 | at_limit | output | 1 | set with done when the result is 0 or 1023 |
-| lo_dead | output | 1 | set with done when the LO gave no edge within the time-out or a window counted zero; code is then 512 |
+| lo_dead | output | 1 | set with done when the LO gave no edge within the time-out or stopped during the calibration (section Dead LO); code is then 512 |
 
 Every output is 0 after reset except code, which is 512.
 
@@ -30,36 +32,57 @@ Every output is 0 after reset except code, which is 512.
 | State | Action | Next |
 |---|---|---|
 | IDLE | holds the outputs | WAIT_LO on a start edge, with code set to 512 and busy set |
-| WAIT_LO | waits for the first LO edge, for at most 256 reference cycles (64 µs) | SETTLE with the power-up wait; on the time-out, IDLE with lo_dead and done |
-| SETTLE | waits 400 reference cycles after the first LO edge, 128 after a code change | COUNT |
-| COUNT | counts LO cycles over 2048 reference cycles | DECIDE |
-| DECIDE | takes the window count, sets the next code | SETTLE for the next window; IDLE with done at the end, or with lo_dead and done on a count of zero |
+| WAIT_LO | waits for the first LO edge, for at most LO_TIMEOUT reference cycles | SETTLE with the power-up wait; on the time-out, IDLE with lo_dead and done |
+| SETTLE | waits POWER_UP_WAIT reference cycles after the first LO edge, CODE_WAIT after a code change | COUNT |
+| COUNT | counts LO cycles over WINDOW reference cycles | DECIDE |
+| DECIDE | checks that the LO still runs, keeps the window count as the last count, sets the next code | SETTLE for the next window; IDLE with done at the end; IDLE with lo_dead and done when the LO stopped |
 
-The search runs through three phases in DECIDE:
+A start edge moves every state to WAIT_LO. The search runs through three phases in DECIDE:
 
 | Phase | Decision on the window count N | Next code |
 |---|---|---|
 | search, bits 9 to 0 | keep the trial bit when N ≤ target, else clear it | the next lower bit set as the new trial; after bit 0, the result c |
-| count c | store N(c) | c + 1; when c = 1023 the calibration ends at c |
+| count c | N(c) becomes the last count | c + 1; when c = 1023 the calibration ends at c |
 | count c + 1 | keep c + 1 when abs(N(c+1) − target) < abs(N(c) − target), else c (ties go to c) | the result |
 
-The dead-LO time-out of 64 µs is four times the longest expected wait for a first edge: the LO starts within 5 µs of enable, and a start while the LO is starting may see it begin 10 µs late. On a dead LO, code goes to 512, the untrimmed middle, so that a later good LO runs near the band centre.
+The waits are localparams of `rtl/lo_cal.sv`, and the benches read them from the design:
+
+| Localparam | Reference cycles | Source |
+|---|---|---|
+| POWER_UP_WAIT | 400 (100 µs) | design note "Ramp current settles slowly after a code change", section "Waits for the calibration logic" |
+| CODE_WAIT | set in `rtl/lo_cal.sv`, 1 to 2048 | the same design note; it shortens once the circuit's settling after a code change is measured |
+| WINDOW | 2048 (512 µs) | the target's scale |
+| LO_TIMEOUT | 256 (64 µs) | four times the longest expected wait for a first edge: the LO starts within 5 µs of enable, and a start while the LO is starting may see it begin 10 µs late |
+
+Elaboration stops when CODE_WAIT or POWER_UP_WAIT lies outside 1 to 2048, the reach of the 11-bit timer.
 
 ## Timing
 
-The waits come from the design note "Ramp current settles slowly after a code change", section "Waits for the calibration logic".
+| Step | Reference cycles |
+|---|---|
+| start synchroniser and first LO edge, running LO | 4 |
+| power-up wait after the first LO edge | POWER_UP_WAIT |
+| window | WINDOW |
+| wait after each code change | CODE_WAIT |
+| decision after each window | 1 |
+| whole calibration: 12 windows, 11 code waits | 4 + POWER_UP_WAIT + 12 × (WINDOW + 1) + 11 × CODE_WAIT from the rising edge of start, that is 24 992 + 11 × CODE_WAIT |
+| dead LO, from the rising edge of start to done | LO_TIMEOUT + 3 = 259 |
 
-| Step | Reference cycles | Time |
+One reference cycle is 0.25 µs. One count of a window is 1.95 kHz, and one code step of the LO about 4.6 kHz across the band (2.2 to 2.5 counts at most codes of the tt model). Each window counts the whole number of LO cycles just below or just above its exact count, and ties keep c, so the result lies within half a code step plus one count of the target count.
+
+## Dead LO
+
+lo_cal ends a calibration with done and lo_dead, and code 512, the untrimmed middle, so that a later good LO runs near the band centre, in three cases:
+
+| Case | Test | Seen |
 |---|---|---|
-| start synchroniser and first LO edge, running LO | 4 | 1 µs |
-| power-up wait after the first LO edge | 400 | 100 µs |
-| window | 2048 | 512 µs |
-| wait after each code change | 128 | 32 µs |
-| decision after each window | 1 | 0.25 µs |
-| whole calibration: 12 windows, 11 code waits | 26400 from the rising edge of start | 6.60 ms |
-| dead LO, from the rising edge of start to done | 259 | 64.8 µs |
+| the LO does not start | no LO edge within LO_TIMEOUT of the start edge | LO_TIMEOUT + 3 reference cycles after the start edge |
+| the LO stops | no LO edge in the first reference cycle after a window | at the end of the window that holds the stop, or of the next window for a stop during a wait |
+| the LO stalls | a window counts less than half of the window before it | at the end of that window |
 
-One count of a window is 1.95 kHz, and one code step of the LO about 4.6 kHz across the band, so the result lies within half a code step plus one count of the target, about 4.3 kHz.
+A running LO gives at least one edge in every reference cycle, since it runs above 4 MHz (the lowest, code 0 at the slow corner, is 6.9 MHz). The synchroniser brings the LO edges into the window count two reference cycles late, so the edges that DECIDE sees are those that follow the window's last counted edge; a cycle without one means that the LO stopped before the window ended. This catches a stop at any point of any window, the last included. A stop after the last window's last counted cycle leaves that window's count whole, and the result stands.
+
+Two windows of one calibration may lie at any two codes, whatever the order of the search, and no code runs at twice the frequency of another: code 1023 runs at 1.61, 1.64 and 1.69 times code 0 at slow, tt and fast (rows trim_low and trim_high of gairel LO, section Results). So a count below half of the count before never comes from a running LO. It catches an LO that stops and starts again within a window, which the edge test does not see, when it stops for more than about half of the window; a shorter stall bends the search without a flag.
 
 ## Real-number model
 
@@ -84,31 +107,74 @@ All run in Icarus Verilog 13 (iverilog -g2012) from the project's root.
 
 | Bench | What it checks | Prints |
 |---|---|---|
-| lo_cal_bench | lo_cal around lo_model: seven targets across the band including both band edges, a dead LO, a LO that starts 10 µs after start, a target beyond each end of the trim range, a reset in the middle of a search and a calibration after it; the frequency at the final code against the target, and the least calibration time | a line for each failed check, `failures = N` |
-| lo_cal_reset | lo_cal alone: reset with every input unknown and no clock, then with the clock running, a release between clock edges, a calibration start, and a second reset during a calibration with lo and start unknown; every output bit after each step and each clk_ref cycle | a line for each step with an unknown output, `unknown_outputs = N` |
+| lo_cal_bench | lo_cal around lo_model (cases below); each result against the codes that the model's count table allows, lo_dead, at_limit, busy and the calibration time | a line for each case, a line for each failed check, `failures = N` |
+| lo_cal_reset | lo_cal alone: reset with every input unknown and no clock, then with the clock running, a release between clock edges, a calibration start, a second reset during a calibration with lo and start unknown, a third reset with start held high through its release, a start after start fell, and an LO that stops in the first window; every output bit after each step and each clk_ref cycle | a line for each step with an unknown output, `unknown_outputs = N` |
 | cal_targets | calibrates each target of +targets=FILE on the model of +parameters=FILE with a reset between them | `target_hz code frequency_hz at_limit lo_dead`, a line a target |
 
-scripts/logic_bench.py compiles and runs the first two and prints both figures for the signoff bench `logic`; `make logic` runs it. A compile error, a crash, a $fatal (the benches stop on a limit of simulated time), a missing or repeated result line, or a count that disagrees with the lines of failed checks makes it exit non-zero and print no figure.
+scripts/logic_bench.py compiles and runs the first two, with `benches/logic` on the include path, and prints both figures for the signoff bench `logic`; `make logic` runs it. A compile error, a crash, a $fatal (the benches stop on a limit of simulated time), a missing or repeated result line, or a count that disagrees with the lines of failed checks makes it exit non-zero and print no figure. The benches take POWER_UP_WAIT, CODE_WAIT, WINDOW and LO_TIMEOUT from the design, so a change of CODE_WAIT needs no other edit.
+
+### Count table
+
+lo_cal_bench computes the exact window count of every code from the model's own frequency_hz, that is from its parameters, and judges each result with `benches/logic/count_table.svh`. A window counts the whole number of LO cycles just below or just above the exact count, widened by the model's lag after a one-code change (code_tau_s over the window, times the step, 0.04 count at tt) and by 0.01 count for the simulator's time step. The bench allows a code when lo_cal's last phase can end there: for every pair c, c + 1 whose counts can lie at or below and at or above the target, c + 1 when some pair of counts makes it strictly nearer, and c when some makes it as near. This is a tie zone of one count on each of the two windows. For a target that lies 0.3 of a step above c, only c is right; at 0.7 of a step both codes are, since c + 1 may count one high and c one high as well, which ties, and ties keep c; only from about 0.82 of a step is c + 1 alone right. Where a code step falls (511 to 512 in the tt table, by 4.8 counts), a target can lie between two pairs of codes, and the codes of both pairs are allowed.
+
+The bench stops with a failure when the table is unsound for lo_cal's rules: a count that is not a positive number, a lowest count that gives less than one LO edge a reference cycle, or a highest count that is twice the lowest or more.
+
+Since the search itself keeps c + 1 whenever its trial window reads at or below the target, a lo_cal that always keeps c still ends at c + 1 in most cases where c + 1 alone is right; it fails only when the trial window of c + 1 read one count high, which depends on the LO's phase. The bench therefore also runs an LO of whole counts (`whole_count_lo`, 4000 + 3 × code cycles in a window, with no lag), on which every window counts exactly, and holds lo_cal to the one right code one and two counts above code c.
+
+### Cases of lo_cal_bench
+
+| Case | Checks |
+|---|---|
+| reset | every output at its reset value in reset and after release |
+| dead LO, enable never raised | done, lo_dead, code 512 after 259 reference cycles |
+| LO starting 10 µs after start | an allowed code |
+| seven targets across the band, both band edges included | an allowed code, at_limit clear, at least the least calibration time, the result held for 100 cycles |
+| at 9.1, 9.4, 9.8 and 10.1 MHz, targets at 0.3 of a step where only c is right, at 0.7 of a step, and nearest 0.7 where only c + 1 is right | the same |
+| LO of whole counts, one and two counts above codes 300, 511 and 766 | the one right code |
+| a target beyond each end of the trim range | code 0 or 1023 with at_limit |
+| start held high through a reset, and start raised during a reset | no calibration for 512 reference cycles after the release; then a start after start fell calibrates to an allowed code |
+| start during a search, in the fourth window, with a new target | busy and code 512 from the new edge through the first window, an allowed code for the new target, at least the least calibration time from the new edge |
+| reset during a search | reset values, then a calibration to an allowed code |
+| LO stopping in windows 0, 5, 10 and 11 (the first, a middle and both of the last phase), 20 cycles in, 800 cycles (200 µs) in, 20 cycles before the end and in the last counted cycle | done, lo_dead and code 512 at the end of that window |
+| LO stopping in the wait before window 10 | the same at the end of window 10 |
+| LO stopping for 300 µs from 100 µs into window 11 and running again | the same, by the half-count test alone |
 
 ## Results
 
-From lo_model with tests/cases/lo_model_tt.par and the RTL of lo_cal, by `python3 scripts/logic_bench.py` (the command of the signoff bench `logic`): failures = 0, unknown_outputs = 0.
+From lo_model with tests/cases/lo_model_tt.par and the RTL of lo_cal with CODE_WAIT = 128, by `python3 scripts/logic_bench.py` (the command of the signoff bench `logic`): failures = 0, unknown_outputs = 0.
 
-The calibrations of lo_cal_bench in that run:
+The calibrations of lo_cal_bench on the model in that run, with the codes that the count table allows:
 
-| Case | Target, MHz | Code | Model frequency at the code, MHz | Error, kHz | Reference cycles |
-|---|---|---|---|---|---|
-| band edge | 9.0000 | 367 | 9.0018 | +1.8 | 26400 |
-| across the band | 9.1900 | 409 | 9.1873 | −2.7 | 26400 |
-| across the band | 9.3875 | 454 | 9.3863 | −1.2 | 26400 |
-| across the band | 9.5800 | 498 | 9.5802 | +0.2 | 26400 |
-| across the band | 9.7731 | 545 | 9.7747 | +1.6 | 26400 |
-| across the band | 9.9700 | 590 | 9.9728 | +2.8 | 26400 |
-| band edge | 10.1600 | 633 | 10.1591 | −0.9 | 26400 |
-| LO starting 10 µs after start | 9.6000 | 502 | 9.5984 | −1.6 | 26438 |
-| after a reset during a search | 10.0500 | 608 | 10.0493 | −0.7 | 26400 |
-| below the trim range | | 0 | | | at_limit |
-| above the trim range | | 1023 | | | at_limit |
-| dead LO | | 512 | | | lo_dead after 259 |
+| Case | Target, counts | Target, MHz | Allowed | Code | Error, kHz | Reference cycles |
+|---|---|---|---|---|---|---|
+| band edge | 4608 | 9.0000 | 366, 367 | 367 | +1.8 | 26400 |
+| across the band | 4705 | 9.1895 | 409, 410 | 409 | −2.2 | 26400 |
+| across the band | 4806 | 9.3867 | 454 | 454 | −0.5 | 26400 |
+| across the band | 4905 | 9.5801 | 498 | 498 | +0.1 | 26400 |
+| across the band | 5004 | 9.7734 | 544, 545 | 545 | +1.3 | 26400 |
+| across the band | 5105 | 9.9707 | 589, 590 | 590 | +2.1 | 26400 |
+| band edge | 5202 | 10.1602 | 633 | 633 | −1.1 | 26400 |
+| 0.29 of a step, only c right | 4668 | 9.1172 | 393 | 393 | −1.4 | 26400 |
+| 0.72 of a step | 4669 | 9.1191 | 393, 394 | 394 | +1.3 | 26400 |
+| 0.90 of a step, only c + 1 right | 4660 | 9.1016 | 390 | 390 | +0.4 | 26400 |
+| 0.28 of a step, only c right | 4797 | 9.3691 | 450 | 450 | −1.2 | 26400 |
+| 0.70 of a step | 4832 | 9.4375 | 465, 466 | 466 | +1.4 | 26400 |
+| 0.92 of a step, only c + 1 right | 4822 | 9.4180 | 461 | 461 | +0.3 | 26400 |
+| 0.32 of a step, only c right | 5010 | 9.7852 | 547 | 547 | −1.5 | 26400 |
+| 0.71 of a step | 5004 | 9.7734 | 544, 545 | 545 | +1.3 | 26400 |
+| 0.89 of a step, only c + 1 right | 5016 | 9.7969 | 550 | 550 | +0.5 | 26400 |
+| 0.29 of a step, only c right | 5178 | 10.1133 | 622 | 622 | −1.3 | 26400 |
+| 0.70 of a step | 5156 | 10.0703 | 612, 613 | 613 | +1.3 | 26400 |
+| 0.93 of a step, only c + 1 right | 5168 | 10.0938 | 618 | 618 | +0.3 | 26400 |
+| LO starting 10 µs after start | 4915 | 9.5996 | 502 | 502 | −1.2 | 26438 |
+| after start fell, start held through a reset | 5043 | 9.8496 | 562 | 562 | −0.2 | 26400 |
+| start during a search, from the new edge | 5094 | 9.9492 | 584, 585 | 585 | +1.1 | 26400 |
+| after a reset during a search | 5146 | 10.0508 | 607, 608 | 608 | −1.5 | 26400 |
+| below the trim range | | | | 0 | | at_limit |
+| above the trim range | | | | 1023 | | at_limit |
 
-The planted fault tests/faults/lo_cal_gray_as_binary.patch, which takes the synchronised Gray count as binary, gave failures = 16 with the first-cut parameters; signoff's faults check runs it on every `signoff run`.
+On the LO of whole counts, targets 4901, 4902, 5534, 5535, 6299 and 6300 ended at codes 300, 301, 511, 512, 766 and 767. The dead LO ended with lo_dead after 259 reference cycles. Each of the eighteen LO stops ended with lo_dead and code 512 at the end of the window that held it: after 2453 reference cycles in window 0, 13 338 in window 5, 24 223 in window 10 (and for the stop in the wait before it) and 26 400 in window 11 (and for the 300 µs stall).
+
+cal_targets on the same model, for 96 targets spread evenly over the whole trim range (7.32 to 11.80 MHz), ended every calibration at an allowed code, without lo_dead or at_limit, within 3.9 kHz of the target.
+
+Two planted faults run on every `signoff run`, through signoff's faults check, and both aim at logic_bench: tests/faults/lo_cal_gray_as_binary.patch, which takes the synchronised Gray count as binary, gave failures = 82, and tests/faults/lo_cal_farther_code.patch, which reverses the last phase's comparison so that lo_cal keeps the farther of c and c + 1, gave failures = 23. On a copy whose last phase always kept c, the bench gave failures = 3, the three whole-count targets where only c + 1 is right.
