@@ -60,14 +60,22 @@ def run(command, log_path):
     return result.stdout
 
 
-def run_bench(folder, name, sources, result, detail, parameters):
-    for source in sources + [parameters]:
+def simulate(folder, name, sources, plusargs, log_name=None):
+    """Compile the top module name from sources in Icarus, run it with plusargs, and return its log."""
+    for source in sources:
         if not os.path.exists(source):
             raise BenchError(f"{name}: no file {source}")
     image = os.path.join(folder, f"{name}.vvp")
     run(["iverilog", "-g2012", "-o", image, "-s", name] + sources, os.path.join(folder, f"{name}.compile.log"))
-    log = run(["vvp", "-n", image, f"+parameters={parameters}"], os.path.join(folder, f"{name}.log"))
+    log = run(["vvp", "-n", image] + plusargs, os.path.join(folder, f"{log_name or name}.log"))
     check_log(log)
+    return log
+
+
+def run_bench(folder, name, sources, result, detail, parameters):
+    if not os.path.exists(parameters):
+        raise BenchError(f"{name}: no file {parameters}")
+    log = simulate(folder, name, sources, [f"+parameters={parameters}"])
     value = parse_result(log, result, detail)
     for line in log.splitlines():
         if re.match(detail, line.strip()):

@@ -71,3 +71,19 @@ def test_compile_error_prints_no_figure(tmp_path, capsys):
         logic_bench.BENCHES = saved
     assert code != 0
     assert "failures =" not in capsys.readouterr().out
+
+
+def test_simulate_needs_every_source(tmp_path):
+    with pytest.raises(logic_bench.BenchError, match="no file"):
+        logic_bench.simulate(str(tmp_path), "model_table", [str(tmp_path / "missing.sv")], [])
+
+
+def test_simulate_returns_the_log(tmp_path):
+    source = tmp_path / "top.sv"
+    source.write_text('module top; initial begin $display("value = 3"); $finish; end endmodule\n')
+    log = logic_bench.simulate(str(tmp_path), "top", [str(source)], [], log_name="run")
+    assert "value = 3" in log
+    assert (tmp_path / "run.log").exists()
+    source.write_text('module top; initial $fatal(1, "stopped"); endmodule\n')
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.simulate(str(tmp_path), "top", [str(source)], [])
