@@ -6,40 +6,50 @@ module lo_model #(parameter string PARAMETERS = "lo_model.par") (
   output logic       lo);      // high while charging
 
   localparam int BITS = 10;
-  localparam int KEYS = 6 + 2 * BITS + 2;
+  localparam int POWERS = 3;
+  localparam int KEYS = 7 + 2 * BITS + 2 * POWERS + 2;
 
-  // parameters, SI units
+  // parameters, SI units; index 0 is the charge direction, 1 the discharge direction
   real cap_f;
+  real overshoot_v;
+  real delay_s;
   real vlow_v;
   real vhigh_v;
-  real delay_s;
-  real base_charge_a;
-  real base_discharge_a;
-  real bit_charge_a [0:BITS-1];
-  real bit_discharge_a [0:BITS-1];
+  real base_a [0:1];
+  real bit_a [0:2*BITS-1];
+  real power_coefficient [0:2*POWERS-1];
   real code_tau_s;
   real startup_s;
 
-  // ramp current for a code
-  function automatic real charge_current(input logic [9:0] c);
-    real i;
-    i = base_charge_a;
+  // ramp current of one direction at a code
+  // The bits add up to the array total, in units of the code-0 current, and the current is that
+  // total through a polynomial of powers 1 to 4, whose first coefficient is 1.
+  function automatic real ramp_current(input int direction, input logic [9:0] c);
+    real total, term, shape;
+    total = 0.0;
     for (int k = 0; k < BITS; k++)
-      if (c[k]) i = i + bit_charge_a[k];
-    return i;
+      if (c[k]) total = total + bit_a[direction * BITS + k];
+    total = total / base_a[direction];
+    shape = 1.0 + total;
+    term = total * total;
+    for (int j = 0; j < POWERS; j++) begin
+      shape = shape + power_coefficient[direction * POWERS + j] * term;
+      term = term * total;
+    end
+    return base_a[direction] * shape;
+  endfunction
+
+  function automatic real charge_current(input logic [9:0] c);
+    return ramp_current(0, c);
   endfunction
 
   function automatic real discharge_current(input logic [9:0] c);
-    real i;
-    i = base_discharge_a;
-    for (int k = 0; k < BITS; k++)
-      if (c[k]) i = i + bit_discharge_a[k];
-    return i;
+    return ramp_current(1, c);
   endfunction
 
-  // half period = C * (vhigh - vlow) / I + delay
+  // half period = C * (vhigh - vlow + overshoot) / I + delay
   function automatic real half_period_s(input real current_a);
-    return cap_f * (vhigh_v - vlow_v) / current_a + delay_s;
+    return cap_f * (vhigh_v - vlow_v + overshoot_v) / current_a + delay_s;
   endfunction
 
   function automatic real frequency_hz(input logic [9:0] c);
@@ -47,39 +57,36 @@ module lo_model #(parameter string PARAMETERS = "lo_model.par") (
   endfunction
 
   // parameter file
-  function automatic int key_index(input reg [8*64-1:0] name);
-    reg [8*64-1:0] bit_name;
-    if (name == "cap_f") return 0;
-    if (name == "vlow_v") return 1;
-    if (name == "vhigh_v") return 2;
-    if (name == "delay_s") return 3;
-    if (name == "base_charge_a") return 4;
-    if (name == "base_discharge_a") return 5;
-    if (name == "code_tau_s") return 6;
-    if (name == "startup_s") return 7;
-    for (int k = 0; k < BITS; k++) begin
-      $sformat(bit_name, "bit%0d_charge_a", k);
-      if (name == bit_name) return 8 + k;
-      $sformat(bit_name, "bit%0d_discharge_a", k);
-      if (name == bit_name) return 8 + BITS + k;
-    end
-    return -1;
-  endfunction
-
   function automatic string key_name(input int index);
+    string direction;
     case (index)
       0: return "cap_f";
-      1: return "vlow_v";
-      2: return "vhigh_v";
-      3: return "delay_s";
-      4: return "base_charge_a";
-      5: return "base_discharge_a";
-      6: return "code_tau_s";
-      7: return "startup_s";
+      1: return "overshoot_v";
+      2: return "delay_s";
+      3: return "vlow_v";
+      4: return "vhigh_v";
+      5: return "base_charge_a";
+      6: return "base_discharge_a";
+      KEYS - 2: return "code_tau_s";
+      KEYS - 1: return "startup_s";
       default:
-        if (index < 8 + BITS) return $sformatf("bit%0d_charge_a", index - 8);
-        else return $sformatf("bit%0d_discharge_a", index - 8 - BITS);
+        if (index < 7 + 2 * BITS) begin
+          direction = (index < 7 + BITS) ? "charge" : "discharge";
+          return $sformatf("bit%0d_%0s_a", (index - 7) % BITS, direction);
+        end else begin
+          direction = (index < 7 + 2 * BITS + POWERS) ? "charge" : "discharge";
+          return $sformatf("%0s_power%0d", direction, (index - 7 - 2 * BITS) % POWERS + 2);
+        end
     endcase
+  endfunction
+
+  function automatic int key_index(input reg [8*64-1:0] name);
+    reg [8*64-1:0] candidate;
+    for (int k = 0; k < KEYS; k++) begin
+      $sformat(candidate, "%0s", key_name(k));
+      if (name == candidate) return k;
+    end
+    return -1;
   endfunction
 
   task automatic read_parameters(input string file_name);
@@ -88,6 +95,7 @@ module lo_model #(parameter string PARAMETERS = "lo_model.par") (
     reg [8*64-1:0] name, extra;
     reg [7:0] first;
     real value;
+    real values [0:KEYS-1];
     bit seen [0:KEYS-1];
 
     foreach (seen[k]) seen[k] = 1'b0;
@@ -108,32 +116,37 @@ module lo_model #(parameter string PARAMETERS = "lo_model.par") (
       if (seen[index])
         $fatal(1, "lo_model: %0s line %0d: key %0s given twice", file_name, line_number, name);
       seen[index] = 1'b1;
-      case (index)
-        0: cap_f = value;
-        1: vlow_v = value;
-        2: vhigh_v = value;
-        3: delay_s = value;
-        4: base_charge_a = value;
-        5: base_discharge_a = value;
-        6: code_tau_s = value;
-        7: startup_s = value;
-        default:
-          if (index < 8 + BITS) bit_charge_a[index - 8] = value;
-          else bit_discharge_a[index - 8 - BITS] = value;
-      endcase
+      values[index] = value;
     end
     $fclose(fd);
     for (int k = 0; k < KEYS; k++)
       if (!seen[k]) $fatal(1, "lo_model: %0s: missing key %0s", file_name, key_name(k));
 
+    cap_f = values[0];
+    overshoot_v = values[1];
+    delay_s = values[2];
+    vlow_v = values[3];
+    vhigh_v = values[4];
+    base_a[0] = values[5];
+    base_a[1] = values[6];
+    for (int k = 0; k < 2 * BITS; k++) bit_a[k] = values[7 + k];
+    for (int j = 0; j < 2 * POWERS; j++) power_coefficient[j] = values[7 + 2 * BITS + j];
+    code_tau_s = values[KEYS - 2];
+    startup_s = values[KEYS - 1];
+
     // values that would give no oscillation
     if (!(cap_f > 0.0)) $fatal(1, "lo_model: %0s: cap_f must be positive", file_name);
     if (!(vhigh_v > vlow_v)) $fatal(1, "lo_model: %0s: vhigh_v must exceed vlow_v", file_name);
-    if (!(base_charge_a > 0.0 && base_discharge_a > 0.0))
+    if (!(vhigh_v - vlow_v + overshoot_v > 0.0))
+      $fatal(1, "lo_model: %0s: overshoot_v leaves no ramp", file_name);
+    if (!(base_a[0] > 0.0 && base_a[1] > 0.0))
       $fatal(1, "lo_model: %0s: base currents must be positive", file_name);
-    for (int k = 0; k < BITS; k++)
-      if (bit_charge_a[k] < 0.0 || bit_discharge_a[k] < 0.0)
-        $fatal(1, "lo_model: %0s: bit %0d current is negative", file_name, k);
+    for (int k = 0; k < 2 * BITS; k++)
+      if (bit_a[k] < 0.0)
+        $fatal(1, "lo_model: %0s: %0s is negative", file_name, key_name(7 + k));
+    for (int c = 0; c < 1024; c++)
+      if (!(charge_current(10'(c)) > 0.0 && discharge_current(10'(c)) > 0.0))
+        $fatal(1, "lo_model: %0s: no ramp current at code %0d", file_name, c);
     if (delay_s < 0.0 || code_tau_s < 0.0 || startup_s < 0.0)
       $fatal(1, "lo_model: %0s: delay_s, code_tau_s and startup_s must not be negative", file_name);
   endtask

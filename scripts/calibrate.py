@@ -5,7 +5,7 @@ import re
 import sys
 
 import characterise
-from logic_bench import BenchError, check_log, run
+from logic_bench import BenchError, simulate
 from ngspice_deck import DeckError, signoff_folders
 
 BAND_HZ = (9.0e6, 10.16e6)
@@ -38,8 +38,8 @@ def read_table(log):
     return [table[code] for code in range(CODES)]
 
 
-def gap_targets(frequencies, band=BAND_HZ, count=GAP_TARGETS):
-    """Middles of the widest gaps between neighbouring code frequencies, each clipped to the band."""
+def in_band_gaps(frequencies, band=BAND_HZ):
+    """(width, middle) of each gap between neighbouring code frequencies, clipped to the band, widest first."""
     ordered = sorted(frequencies)
     gaps = []
     for low, high in zip(ordered, ordered[1:]):
@@ -47,7 +47,12 @@ def gap_targets(frequencies, band=BAND_HZ, count=GAP_TARGETS):
         if high > low:
             gaps.append((high - low, (low + high) / 2))
     gaps.sort(key=lambda gap: (-gap[0], gap[1]))
-    return [middle for _, middle in gaps[:count]]
+    return gaps
+
+
+def gap_targets(frequencies, band=BAND_HZ, count=GAP_TARGETS):
+    """Middles of the widest gaps between neighbouring code frequencies, each clipped to the band."""
+    return [middle for _, middle in in_band_gaps(frequencies, band)[:count]]
 
 
 def targets(frequencies, band=BAND_HZ, even=EVEN_TARGETS):
@@ -94,37 +99,26 @@ def main():
     if folders is None:
         return 1
     root, folder = folders
-    parameters = os.path.join(folder, "lo_model.par")
     try:
-        values = characterise.characterise(root, folder)
-        characterise.write_parameters(values, parameters, characterise.corner_note())
-        image = os.path.join(folder, "model_table.vvp")
-        run(["iverilog", "-g2012", "-o", image, "-s", "model_table"] + TABLE_SOURCES,
-            os.path.join(folder, "model_table.compile.log"))
-        log = run(["vvp", "-n", image, f"+parameters={parameters}"], os.path.join(folder, "model_table.log"))
-        check_log(log)
-        frequencies = read_table(log)
+        _, parameters = characterise.characterise_to_file(root, folder)
+        frequencies = read_table(simulate(folder, "model_table", TABLE_SOURCES, [f"+parameters={parameters}"]))
+        gaps = in_band_gaps(frequencies)
+        if not gaps:
+            raise CalibrationError("no code frequency lies in the band")
         wanted = targets(frequencies)
         target_file = os.path.join(folder, "targets.txt")
         with open(target_file, "w") as handle:
             handle.write("".join(f"{target:.3f}\n" for target in wanted))
-        image = os.path.join(folder, "cal_targets.vvp")
-        run(["iverilog", "-g2012", "-o", image, "-s", "cal_targets"] + CAL_SOURCES,
-            os.path.join(folder, "cal_targets.compile.log"))
-        log = run(["vvp", "-n", image, f"+parameters={parameters}", f"+targets={target_file}"],
-                  os.path.join(folder, "cal_targets.log"))
-        check_log(log)
+        log = simulate(folder, "cal_targets", CAL_SOURCES, [f"+parameters={parameters}", f"+targets={target_file}"])
         results = read_results(log, [float(f"{target:.3f}") for target in wanted])
         residual, worst = residual_hz(results)
     except (DeckError, BenchError, OSError, characterise.CharacterisationError, CalibrationError) as failure:
         print(f"calibrate: {failure}", file=sys.stderr)
         return 1
-    ordered = sorted(frequencies)
-    in_band = [high - low for low, high in zip(ordered, ordered[1:]) if low < BAND_HZ[1] and high > BAND_HZ[0]]
     print(f"targets = {len(wanted)}")
     print(f"code_0_mhz = {frequencies[0] / 1e6:.5f}")
     print(f"code_1023_mhz = {frequencies[-1] / 1e6:.5f}")
-    print(f"widest_gap_khz = {max(in_band) / 1e3:.3f}")
+    print(f"widest_gap_khz = {gaps[0][0] / 1e3:.3f}")
     print(f"worst_target_mhz = {worst[0] / 1e6:.6f}")
     print(f"worst_code = {worst[1]}")
     print(f"residual_khz = {residual / 1e3:.4f}")

@@ -1,4 +1,4 @@
-"""Parameters of the LO's real-number model, from DC runs and one transient at the run's corner and seed."""
+"""Parameters of the LO's real-number model, from DC runs and two transients at the run's corner and seed."""
 
 import argparse
 import math
@@ -6,13 +6,30 @@ import os
 import re
 import sys
 
+import numpy as np
+
 from ngspice_deck import DeckError, OperatingPointError, read_figures, run_deck, signoff_folders
 
 BITS = 10
-FIT_CODE = 256
 CURRENTS_DECK = "benches/model/currents.sp"
 RAMP_DECK = "benches/model/ramp.sp"
 TOP = "circuits/lo_top.sp"
+
+# each bit alone and its carry pair (2**bit - 1 below it), and three array totals above bit 9, which no
+# carry pair reaches; 0, 512, 768 and 1023 are the model bench's codes, and 0 and 512 can't be avoided
+RANGE_CODES = (704, 832, 960)
+FIT_CODES = tuple(sorted({0} | {2 ** bit for bit in range(BITS)} | {2 ** bit - 1 for bit in range(1, BITS)}
+                         | set(RANGE_CODES)))
+
+# the two transients that fit the loop delay, and the code whose ramp window gives C
+DELAY_CODES = (128, 960)
+
+# powers of the array total in each direction's current
+POWERS = (2, 3, 4)
+FIT_ITERATIONS = 30
+FIT_NUDGE = 1e-6
+# a power that moves by less than this moves the current by under 0.01 LSB
+FIT_SETTLED = 1e-6
 
 # ngspice's operating point at the start of benches/model/ramp.sp fails now and then (slow, code 768:
 # gmin and source stepping both fail), and its transient-op fallback leaves the loop settling for
@@ -24,10 +41,12 @@ RAMP_STARTS_V = ("0.32", "0.34", "0.36")
 # model lets the whole step follow it, which is slower than the transistors, whose tail holds 0.5 %
 CODE_TAU_S = 8.86e-6
 
-KEYS = (["cap_f", "vlow_v", "vhigh_v", "delay_s", "base_charge_a", "base_discharge_a"]
-        + [f"bit{bit}_charge_a" for bit in range(BITS)]
-        + [f"bit{bit}_discharge_a" for bit in range(BITS)]
-        + ["code_tau_s", "startup_s"])
+DIRECTIONS = ("charge", "discharge")
+DC_KEYS = (["vlow_v", "vhigh_v"]
+           + [f"base_{direction}_a" for direction in DIRECTIONS]
+           + [f"bit{bit}_{direction}_a" for direction in DIRECTIONS for bit in range(BITS)]
+           + [f"{direction}_power{power}" for direction in DIRECTIONS for power in POWERS])
+KEYS = ["cap_f", "overshoot_v", "delay_s"] + DC_KEYS + ["code_tau_s", "startup_s"]
 
 
 class CharacterisationError(Exception):
@@ -54,7 +73,7 @@ def open_top(text):
     return "\n".join(lines) + "\n"
 
 
-def read_inverses(text):
+def read_inverses(text, codes=FIT_CODES):
     """Mean inverse currents printed as 'inverse DIRECTION CODE = value', keyed by (direction, code)."""
     inverses = {}
     for line in text.splitlines():
@@ -66,8 +85,7 @@ def read_inverses(text):
                 raise CharacterisationError(f"not a number: {line.strip()}")
             key = match.group(2)
             inverses[(match.group(1), key if key == "window" else int(key))] = value
-    wanted = [(direction, code) for direction in ("charge", "discharge")
-              for code in [0] + [2 ** bit for bit in range(BITS)] + ["window"]]
+    wanted = [(direction, code) for direction in DIRECTIONS for code in list(codes) + ["window"]]
     missing = [f"{direction} {code}" for direction, code in wanted if (direction, code) not in inverses]
     if missing:
         raise CharacterisationError("inverse currents not printed: " + ", ".join(missing))
@@ -77,52 +95,156 @@ def read_inverses(text):
     return inverses
 
 
-def model_parameters(trips, inverses, ramp, code_tau_s=CODE_TAU_S):
-    """The model's parameters from the trip points, the mean inverse currents and the code-256 transient.
+def shape(total, powers):
+    """A direction's current over its code-0 current, for an array total in units of that current."""
+    return 1 + total + sum(coefficient * total ** power for power, coefficient in zip(POWERS, powers))
+
+
+def shape_slope(total, powers):
+    return 1 + sum(power * coefficient * total ** (power - 1) for power, coefficient in zip(POWERS, powers))
+
+
+def total_for(ratio, powers):
+    """The array total whose current is ratio times the code-0 current, by Newton's method."""
+    total = ratio - 1
+    for _ in range(60):
+        slope = shape_slope(total, powers)
+        if not slope > 0:
+            raise CharacterisationError(f"the current stops rising with the array total at {total:.4f}")
+        step = (shape(total, powers) - ratio) / slope
+        total -= step
+        if abs(step) < 1e-15:
+            return total
+    raise CharacterisationError(f"no array total for a current ratio of {ratio}")
+
+
+def direction_current(base, weights, powers, code):
+    """One direction's current at a code: the code-0 current times the shape of the array total."""
+    total = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+    return base * shape(total / base, powers)
+
+
+def carry_weights(currents, powers):
+    """Bit weights that give each carry 2**bit - 1 to 2**bit exactly the step of the DC currents."""
+    base = currents[0]
+    weights = []
+    for bit in range(BITS):
+        below = base * shape(sum(weights) / base, powers)
+        step = currents[2 ** bit] - currents[2 ** bit - 1]
+        weights.append(base * total_for((below + step) / base, powers))
+    return weights
+
+
+def fit_direction(currents):
+    """Code-0 current, bit weights and powers of one direction from its DC currents at FIT_CODES.
+
+    The weights meet every carry exactly for any powers; the powers are fitted by Gauss-Newton to the
+    currents themselves, most of all to the array totals above bit 9.
+    """
+    base = currents[0]
+    fitted = [code for code in FIT_CODES if code]
+
+    def residuals(powers):
+        weights = carry_weights(currents, powers)
+        return np.array([direction_current(base, weights, powers, code) / base - currents[code] / base
+                         for code in fitted])
+
+    powers = np.zeros(len(POWERS))
+    for _ in range(FIT_ITERATIONS):
+        residual = residuals(powers)
+        jacobian = np.empty((len(residual), len(powers)))
+        for index in range(len(powers)):
+            nudged = powers.copy()
+            nudged[index] += FIT_NUDGE
+            jacobian[:, index] = (residuals(nudged) - residual) / FIT_NUDGE
+        step = np.linalg.lstsq(jacobian, -residual, rcond=None)[0]
+        powers = powers + step
+        if np.max(np.abs(step)) < FIT_SETTLED:
+            break
+    else:
+        raise CharacterisationError(f"the powers of the array total did not settle in {FIT_ITERATIONS} steps")
+    powers = [float(power) for power in powers]
+    weights = carry_weights(currents, powers)
+    full = sum(weights) / base
+    if min(shape_slope(full * index / 100, powers) for index in range(101)) <= 0:
+        raise CharacterisationError("the fitted current falls somewhere over the array's range")
+    return base, weights, powers
+
+
+def dc_parameters(trips, inverses):
+    """Trip points, code-0 currents, bit weights and powers of both directions from the DC runs.
 
     Each direction's current is the harmonic mean over the ramp, 1/mean(1/I), so that the ramp time is
-    C·ΔV/I exactly; a bit's current is the code with that bit alone less code 0. C comes from the ramp
-    time across a window 10 mV inside the trip points, each way, so that it holds the capacitance that
-    moves with the ramp (the comparators' inputs among it), and the loop delay from what the period at
-    code 256 leaves over the two ramp times.
+    C·ΔV/I exactly.
     """
     vlow, vhigh = trips["trip_low_v"], trips["trip_high_v"]
-    swing = vhigh - vlow
-    if not 0.2 < swing < 1.0:
+    if not 0.2 < vhigh - vlow < 1.0:
         raise CharacterisationError(f"trip points {vlow} and {vhigh} V leave no ramp")
     values = {"vlow_v": vlow, "vhigh_v": vhigh}
-    for direction in ("charge", "discharge"):
-        base = 1 / inverses[(direction, 0)]
+    for direction in DIRECTIONS:
+        currents = {code: 1 / inverses[(direction, code)] for code in FIT_CODES}
+        base, weights, powers = fit_direction(currents)
         values[f"base_{direction}_a"] = base
-        for bit in range(BITS):
-            values[f"bit{bit}_{direction}_a"] = 1 / inverses[(direction, 2 ** bit)] - base
+        for bit, weight in enumerate(weights):
+            values[f"bit{bit}_{direction}_a"] = weight
+        for power, coefficient in zip(POWERS, powers):
+            values[f"{direction}_power{power}"] = coefficient
+    return values
+
+
+def model_parameters(trips, inverses, ramps, code_tau_s=CODE_TAU_S):
+    """The model's parameters from the trip points, the mean inverse currents and the two transients.
+
+    C comes from the ramp time of the first transient across a window 10 mV inside the trip points,
+    each way, so that it holds the capacitance that moves with the ramp (the comparators' inputs among
+    it). Each half period is C·(ΔV + overshoot)/I + delay: the comparators' delay falls as the ramp
+    steepens, and the part of it that goes as 1/slope is a fixed overshoot of the ramp past its trip
+    point. The two transients' periods give the overshoot and the delay.
+    """
+    values = dc_parameters(trips, inverses)
+    swing = values["vhigh_v"] - values["vlow_v"]
     window = trips["window_high_v"] - trips["window_low_v"]
     if not 0 < window <= swing:
         raise CharacterisationError(f"ramp window of {window} V inside a swing of {swing} V")
-    cap_rise = ramp["window_rise_s"] / (window * inverses[("charge", "window")])
-    cap_fall = ramp["window_fall_s"] / (window * inverses[("discharge", "window")])
+    first, second = DELAY_CODES
+    cap_rise = ramps[first]["window_rise_s"] / (window * inverses[("charge", "window")])
+    cap_fall = ramps[first]["window_fall_s"] / (window * inverses[("discharge", "window")])
     if min(cap_rise, cap_fall) <= 0:
         raise CharacterisationError("ramp window times must be positive")
     cap = (cap_rise + cap_fall) / 2
     values["cap_f"] = cap
-    ramp_times = cap * swing * (inverses[("charge", FIT_CODE)] + inverses[("discharge", FIT_CODE)])
-    values["delay_s"] = (ramp["period_s"] - ramp_times) / 2
-    if not 0 < values["delay_s"] < ramp["period_s"] / 4:
+    inverse = {code: inverses[("charge", code)] + inverses[("discharge", code)] for code in DELAY_CODES}
+    if not inverse[first] > inverse[second] * 1.05:
+        raise CharacterisationError(f"codes {first} and {second} differ too little in current to fit the delay")
+    ramp_volts = ((ramps[first]["period_s"] - ramps[second]["period_s"])
+                  / (cap * (inverse[first] - inverse[second])))
+    values["overshoot_v"] = ramp_volts - swing
+    values["delay_s"] = (ramps[first]["period_s"] - cap * ramp_volts * inverse[first]) / 2
+    if not abs(values["overshoot_v"]) < swing / 4:
+        raise CharacterisationError(f"ramp overshoot {values['overshoot_v']:.4f} V out of reach of the swing")
+    if not 0 <= values["delay_s"] < ramps[first]["period_s"] / 4:
         raise CharacterisationError(f"loop delay {values['delay_s']:.3e} s out of reach of the period")
     values["code_tau_s"] = code_tau_s
-    values["startup_s"] = ramp["first_edge_s"]
+    values["startup_s"] = ramps[first]["first_edge_s"]
     return values
+
+
+def current_a(values, direction, code):
+    """A direction's ramp current at a code, by the model's equations."""
+    return direction_current(values[f"base_{direction}_a"],
+                             [values[f"bit{bit}_{direction}_a"] for bit in range(BITS)],
+                             [values[f"{direction}_power{power}"] for power in POWERS], code)
+
+
+def frequency_of_currents(values, charge_a, discharge_a):
+    """The model's period equation for given charge and discharge currents."""
+    ramp_volts = values["vhigh_v"] - values["vlow_v"] + values["overshoot_v"]
+    return 1 / sum(values["cap_f"] * ramp_volts / current + values["delay_s"] for current in (charge_a, discharge_a))
 
 
 def frequency_hz(values, code):
     """Steady-state frequency of a code, by the model's equations."""
-    swing = values["vhigh_v"] - values["vlow_v"]
-    period = 0.0
-    for direction in ("charge", "discharge"):
-        current = values[f"base_{direction}_a"] + sum(
-            values[f"bit{bit}_{direction}_a"] for bit in range(BITS) if code >> bit & 1)
-        period += values["cap_f"] * swing / current + values["delay_s"]
-    return 1 / period
+    return frequency_of_currents(values, current_a(values, "charge", code), current_a(values, "discharge", code))
 
 
 def write_parameters(values, path, note):
@@ -152,20 +274,36 @@ def read_parameters(path):
     return values
 
 
-def characterise(root, folder):
-    """Run the DC deck and the code-256 transient in folder, and return the parameters."""
+def run_currents(root, folder, codes=FIT_CODES):
+    """The DC deck at codes, each direction: the trip points and the mean inverse currents."""
     with open(os.path.join(root, TOP)) as handle:
         top = open_top(handle.read())
     with open(os.path.join(folder, "lo_top_open.sp"), "w") as handle:
         handle.write(top)
-    currents = run_deck(CURRENTS_DECK, root, folder)
+    changes = {"set codes = ( 0 512 )": "set codes = ( " + " ".join(str(code) for code in codes) + " )",
+               "set window_code = 128": f"set window_code = {DELAY_CODES[0]}"}
+    currents = run_deck(CURRENTS_DECK, root, folder, changes)
     trips = read_figures(currents, ["trip_low_v", "trip_high_v", "window_low_v", "window_high_v"])
-    inverses = read_inverses(currents)
+    return trips, read_inverses(currents, codes)
+
+
+def characterise(root, folder):
+    """Run the DC deck and the two delay transients in folder, and return the parameters."""
+    trips, inverses = run_currents(root, folder)
     window = {"set window_low = 0.45": f"set window_low = {trips['window_low_v']:.6f}",
               "set window_high = 0.65": f"set window_high = {trips['window_high_v']:.6f}"}
-    ramp = read_figures(run_ramp(root, folder, FIT_CODE, window),
-                        ["period_s", "first_edge_s", "window_rise_s", "window_fall_s"])
-    return model_parameters(trips, inverses, ramp)
+    ramps = {code: read_figures(run_ramp(root, folder, code, window),
+                                ["period_s", "first_edge_s", "window_rise_s", "window_fall_s"])
+             for code in DELAY_CODES}
+    return model_parameters(trips, inverses, ramps)
+
+
+def characterise_to_file(root, folder, name="lo_model.par"):
+    """Characterise in folder and write the parameter file there; the values and the file's path."""
+    values = characterise(root, folder)
+    path = os.path.join(folder, name)
+    write_parameters(values, path, corner_note())
+    return values, path
 
 
 def run_ramp(root, folder, code, replacements=None):
@@ -205,11 +343,10 @@ def main(argv=None):
         return 1
     root, folder = folders
     try:
-        values = characterise(root, folder)
+        values, _ = characterise_to_file(root, folder, args.out)
     except (DeckError, CharacterisationError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    write_parameters(values, os.path.join(folder, args.out), corner_note())
     for key in KEYS:
         print(f"{key} = {values[key]:.6e}")
     return 0

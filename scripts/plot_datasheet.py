@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(__file__))
 import calibrate  # noqa: E402
 import characterise  # noqa: E402
+import model_agreement  # noqa: E402
 from ngspice_deck import DeckError, read_figures  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -32,17 +33,16 @@ def read_text(path):
 
 
 def transistor_points(spec, corner):
-    """The transistor frequencies at codes 0, 256, 512, 768 and 1023 that the run measured at a corner."""
-    trim = read_figures(read_text(os.path.join(spec, "trim", corner, "run.log")),
-                        ["freq_code0_mhz", "freq_code1023_mhz"])
-    osc = read_figures(read_text(os.path.join(spec, "osc", corner, "run.log")), ["freq_mhz"])
-    model = read_figures(read_text(os.path.join(spec, "model", corner, "command.log")), ["transistor_768_mhz"])
-    ramps = sorted(glob.glob(os.path.join(spec, "model", corner, "ramp_256_*.sp.log")))
-    if not ramps:
-        raise PlotError(f"no code-256 ramp run at {corner}")
-    fit = read_figures(read_text(ramps[-1]), ["period_s"])
-    return {0: trim["freq_code0_mhz"], 256: 1e-6 / fit["period_s"], 512: osc["freq_mhz"],
-            768: model["transistor_768_mhz"], 1023: trim["freq_code1023_mhz"]}
+    """The transistor frequencies that the model bench measured at a corner, at its judged and its fit codes."""
+    model = read_figures(read_text(os.path.join(spec, "model", corner, "command.log")),
+                         [f"transistor_{code}_mhz" for code in model_agreement.CHECK_CODES])
+    points = {code: model[f"transistor_{code}_mhz"] for code in model_agreement.CHECK_CODES}
+    for code in characterise.DELAY_CODES:
+        ramps = sorted(glob.glob(os.path.join(spec, "model", corner, f"ramp_{code}_*.sp.log")))
+        if not ramps:
+            raise PlotError(f"no code-{code} ramp run at {corner}")
+        points[code] = 1e-6 / read_figures(read_text(ramps[-1]), ["period_s"])["period_s"]
+    return dict(sorted(points.items()))
 
 
 def residuals(folder):

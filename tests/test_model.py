@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import calibrate  # noqa: E402
 import characterise  # noqa: E402
 import model_agreement  # noqa: E402
+from synthetic_lo import TRIPS, Circuit, nominal_weights  # noqa: E402
 
 TOP = """.subckt lo_top iref vref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 lo vdd vss
 xcore iref code0 chg chgb ramp vbn vdd vss lo_core
@@ -15,26 +16,6 @@ xlatch s r q qb chg chgb vloop vss lo_latch
 cwire_chg chg vss 20f
 .ends
 """
-
-
-def inverse_lines(base=20e-6, lsb=10e-9, discharge_scale=1.0):
-    """Mean inverse currents for a flat current of base plus the set bits, as currents.sp prints them."""
-    lines = []
-    for direction, scale in (("charge", 1.0), ("discharge", discharge_scale)):
-        for code in [0] + [2 ** bit for bit in range(10)]:
-            lines.append(f"inverse {direction} {code} = {1 / (scale * (base + code * lsb)):.9e}")
-        lines.append(f"inverse {direction} window = {1 / (scale * (base + 256 * lsb)):.9e}")
-    return "\n".join(lines)
-
-
-TRIPS = {"trip_low_v": 0.3, "trip_high_v": 0.8, "window_low_v": 0.31, "window_high_v": 0.79}
-
-
-def ramp_figures(cap=2e-12, delay=3e-9, base=20e-6, lsb=10e-9, discharge_scale=1.0):
-    current = base + 256 * lsb
-    return {"period_s": cap * 0.5 / current + cap * 0.5 / (discharge_scale * current) + 2 * delay,
-            "first_edge_s": 1e-7, "window_rise_s": cap * 0.48 / current,
-            "window_fall_s": cap * 0.48 / (discharge_scale * current)}
 
 
 def test_open_top_brings_out_the_ramp_and_cuts_the_latch():
@@ -51,61 +32,138 @@ def test_open_top_needs_one_latch():
 
 
 def test_known_parameters():
-    values = characterise.model_parameters(TRIPS, characterise.read_inverses(inverse_lines()), ramp_figures())
+    circuit = Circuit()
+    values = characterise.model_parameters(TRIPS, circuit.inverses(), circuit.ramps())
     assert values["cap_f"] == pytest.approx(2e-12, rel=1e-6)
+    assert values["overshoot_v"] == pytest.approx(0.01, rel=1e-5)
     assert values["delay_s"] == pytest.approx(3e-9, rel=1e-5)
-    assert values["base_charge_a"] == pytest.approx(20e-6, rel=1e-6)
-    assert values["bit9_charge_a"] == pytest.approx(512 * 10e-9, rel=1e-5)
-    assert values["bit0_discharge_a"] == pytest.approx(10e-9, rel=1e-4)
-    # 20 uA plus 768 lsb: 2 pF over 0.5 V each way and 3 ns a half period
-    assert characterise.frequency_hz(values, 768) == pytest.approx(1 / (2 * (1e-12 / 27.68e-6 + 3e-9)), rel=1e-6)
+    assert values["base_charge_a"] == pytest.approx(20e-6, rel=1e-9)
+    assert values["bit9_charge_a"] == pytest.approx(512 * 10e-9, rel=1e-6)
+    assert values["bit0_discharge_a"] == pytest.approx(10e-9, rel=1e-5)
+    assert values["charge_power2"] == pytest.approx(0, abs=1e-6)
+    # 20 uA plus 768 lsb: 2 pF over 0.51 V each way and 3 ns a half period
+    assert characterise.frequency_hz(values, 768) == pytest.approx(1 / (2 * (2e-12 * 0.51 / 27.68e-6 + 3e-9)), rel=1e-6)
+
+
+def test_compressed_array_total_is_recovered():
+    # the discharge side falls 10 % short at the top of the range, the charge side rises 3 %, and bit 8
+    # lacks one of its sixteen units; the model's family holds this circuit exactly
+    weights = nominal_weights()
+    weights[8] *= 15 / 16
+    circuit = Circuit(weights, powers=(0.05, -0.02, 0.01), discharge_powers=(-0.2, 0.05, -0.03))
+    values = characterise.model_parameters(TRIPS, circuit.inverses(), circuit.ramps())
+    assert values["discharge_power2"] == pytest.approx(-0.2, abs=1e-4)
+    assert values["bit8_charge_a"] == pytest.approx(weights[8], rel=1e-5)
+    for code in (0, 383, 384, 767, 768, 895, 896, 1023):
+        for direction in characterise.DIRECTIONS:
+            assert characterise.current_a(values, direction, code) == pytest.approx(
+                circuit.current(direction, code), rel=1e-7)
+    assert values["overshoot_v"] == pytest.approx(0.01, rel=1e-4)
+    assert values["delay_s"] == pytest.approx(3e-9, rel=1e-4)
+
+
+def test_every_fitted_carry_takes_the_dc_step():
+    # a shape that the powers can't follow, so only the carries are exact
+    circuit = Circuit(powers=(0.0, 0.0, 0.0), extra=lambda total: 0.05 * total ** 6 - 0.01 * total ** 1.5)
+    values = characterise.dc_parameters(TRIPS, circuit.inverses())
+    for bit in range(characterise.BITS):
+        low, high = 2 ** bit - 1, 2 ** bit
+        model = characterise.current_a(values, "charge", high) - characterise.current_a(values, "charge", low)
+        assert model == pytest.approx(circuit.current("charge", high) - circuit.current("charge", low), rel=1e-6)
+    assert characterise.current_a(values, "charge", 0) == circuit.current("charge", 0)
 
 
 def test_doubled_capacitance_halves_the_ramp():
-    values = characterise.model_parameters(TRIPS, characterise.read_inverses(inverse_lines()),
-                                           ramp_figures(cap=4e-12))
+    circuit = Circuit()
+    values = characterise.model_parameters(TRIPS, circuit.inverses(), circuit.ramps(cap=4e-12))
     assert values["cap_f"] == pytest.approx(4e-12, rel=1e-6)
+    assert values["overshoot_v"] == pytest.approx(0.01, rel=1e-4)
     assert values["delay_s"] == pytest.approx(3e-9, rel=1e-5)
 
 
 def test_each_direction_keeps_its_own_current():
-    values = characterise.model_parameters(TRIPS, characterise.read_inverses(inverse_lines(discharge_scale=2.0)),
-                                           ramp_figures(discharge_scale=2.0))
+    circuit = Circuit(discharge_scale=2.0)
+    values = characterise.model_parameters(TRIPS, circuit.inverses(), circuit.ramps())
     assert values["base_discharge_a"] == pytest.approx(2 * values["base_charge_a"], rel=1e-6)
+    assert values["bit5_discharge_a"] == pytest.approx(2 * values["bit5_charge_a"], rel=1e-5)
     assert values["cap_f"] == pytest.approx(2e-12, rel=1e-6)
     assert values["delay_s"] == pytest.approx(3e-9, rel=1e-5)
 
 
+def test_delay_follows_the_slope_not_the_code_order():
+    # a larger overshoot lengthens the slow code more than the fast one; a longer delay both alike
+    circuit = Circuit()
+    more_overshoot = characterise.model_parameters(TRIPS, circuit.inverses(), circuit.ramps(overshoot=0.03))
+    assert more_overshoot["overshoot_v"] == pytest.approx(0.03, rel=1e-4)
+    assert more_overshoot["delay_s"] == pytest.approx(3e-9, rel=1e-4)
+    ramps = circuit.ramps()
+    swapped = {characterise.DELAY_CODES[0]: dict(ramps[characterise.DELAY_CODES[0]]),
+               characterise.DELAY_CODES[1]: dict(ramps[characterise.DELAY_CODES[1]])}
+    swapped[characterise.DELAY_CODES[0]]["period_s"] = ramps[characterise.DELAY_CODES[1]]["period_s"]
+    swapped[characterise.DELAY_CODES[1]]["period_s"] = ramps[characterise.DELAY_CODES[0]]["period_s"]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.model_parameters(TRIPS, circuit.inverses(), swapped)
+
+
 def test_period_shorter_than_the_ramps_fails():
-    ramp = ramp_figures()
-    ramp["period_s"] *= 0.8
+    circuit = Circuit()
+    ramps = circuit.ramps()
+    for figures in ramps.values():
+        figures["period_s"] -= 12e-9
     with pytest.raises(characterise.CharacterisationError, match="loop delay"):
-        characterise.model_parameters(TRIPS, characterise.read_inverses(inverse_lines()), ramp)
+        characterise.model_parameters(TRIPS, circuit.inverses(), ramps)
+
+
+def test_delay_codes_of_one_current_fail(monkeypatch):
+    circuit = Circuit()
+    monkeypatch.setattr(characterise, "DELAY_CODES", (128, 128))
+    with pytest.raises(characterise.CharacterisationError, match="differ too little"):
+        characterise.model_parameters(TRIPS, circuit.inverses(), circuit.ramps())
+
+
+def test_falling_current_fails():
+    circuit = Circuit(powers=(-1.5, 0.0, 0.0))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.dc_parameters(TRIPS, circuit.inverses())
 
 
 def test_missing_or_garbled_inverse_fails():
-    lines = inverse_lines().splitlines()
-    with pytest.raises(characterise.CharacterisationError, match="discharge 512"):
-        characterise.read_inverses("\n".join(line for line in lines if not line.startswith("inverse discharge 512 ")))
+    lines = Circuit().inverse_lines().splitlines()
+    with pytest.raises(characterise.CharacterisationError, match="discharge 255"):
+        characterise.read_inverses("\n".join(line for line in lines if not line.startswith("inverse discharge 255 ")))
+    with pytest.raises(characterise.CharacterisationError, match="charge 960"):
+        characterise.read_inverses("\n".join(line for line in lines if not line.startswith("inverse charge 960 ")))
     with pytest.raises(characterise.CharacterisationError):
         characterise.read_inverses("\n".join(lines).replace("inverse charge 4 = ", "inverse charge 4 = x"))
 
 
 def test_parameter_file_round_trip(tmp_path):
-    values = characterise.model_parameters(TRIPS, characterise.read_inverses(inverse_lines()), ramp_figures())
+    circuit = Circuit(powers=(0.05, -0.02, 0.01))
+    values = characterise.model_parameters(TRIPS, circuit.inverses(), circuit.ramps())
     path = tmp_path / "lo_model.par"
     characterise.write_parameters(values, path, "test")
     assert characterise.read_parameters(path) == pytest.approx(values, rel=1e-8)
-    path.write_text(path.read_text().replace("delay_s", "# delay_s"))
-    with pytest.raises(characterise.CharacterisationError, match="delay_s"):
+    path.write_text(path.read_text().replace("charge_power3", "# charge_power3"))
+    with pytest.raises(characterise.CharacterisationError, match="charge_power3"):
         characterise.read_parameters(path)
 
 
-def test_agreement_error():
+def test_agreement_error_is_signed_and_the_worst_is_farthest_from_zero():
     assert model_agreement.error_pct(10.1e6, 10e6) == pytest.approx(1.0)
-    assert model_agreement.error_pct(9.9e6, 10e6) == pytest.approx(1.0)
+    assert model_agreement.error_pct(9.9e6, 10e6) == pytest.approx(-1.0)
     with pytest.raises(characterise.CharacterisationError):
         model_agreement.error_pct(10e6, 0)
+    errors = {0: 0.3, 512: -0.1, 768: 0.2, 1023: -0.8}
+    for ordered in (errors, dict(reversed(list(errors.items())))):
+        assert model_agreement.worst_error(ordered) == (1023, -0.8)
+    with pytest.raises(characterise.CharacterisationError):
+        model_agreement.worst_error({})
+
+
+def test_judged_codes_are_not_fit_codes():
+    model_agreement.check_codes_unfitted()
+    with pytest.raises(characterise.CharacterisationError, match="both fitted and judged"):
+        model_agreement.check_codes_unfitted((0, 512, 960), (128, 960))
 
 
 def test_gap_targets_pick_the_widest_in_band():
@@ -175,3 +233,34 @@ def test_python_equations_match_the_model(tmp_path):
     values = characterise.read_parameters(parameters)
     for code in (0, 1, 255, 256, 511, 512, 768, 1023):
         assert table[code] == pytest.approx(characterise.frequency_hz(values, code), rel=1e-9)
+
+
+def model_table(tmp_path, parameters):
+    root = os.path.join(os.path.dirname(__file__), "..")
+    image = str(tmp_path / "model_table.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "model_table"]
+                   + [os.path.join(root, source) for source in calibrate.TABLE_SOURCES], check=True)
+    return subprocess.run(["vvp", "-n", image, f"+parameters={parameters}"], capture_output=True, text=True)
+
+
+def test_model_refuses_a_file_without_the_powers(tmp_path):
+    circuit = Circuit(powers=(0.05, -0.02, 0.01))
+    values = characterise.model_parameters(TRIPS, circuit.inverses(), circuit.ramps())
+    path = tmp_path / "lo_model.par"
+    characterise.write_parameters(values, path, "test")
+    table = calibrate.read_table(model_table(tmp_path, path).stdout)
+    assert table[1023] == pytest.approx(characterise.frequency_hz(values, 1023), rel=1e-9)
+    path.write_text("".join(line for line in path.read_text().splitlines(True)
+                            if not line.startswith("discharge_power4")))
+    run = model_table(tmp_path, path)
+    assert "missing key discharge_power4" in run.stdout + run.stderr
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.read_table(run.stdout)
+
+
+def test_widest_gap_comes_first():
+    frequencies = [9.1e6, 9.104e6, 9.13e6, 9.2e6, 9.21e6]
+    gaps = calibrate.in_band_gaps(frequencies)
+    assert gaps[0] == (pytest.approx(70e3), pytest.approx(9.165e6))
+    assert gaps[1][0] == pytest.approx(26e3)
+    assert calibrate.gap_targets(frequencies, count=1) == [pytest.approx(9.165e6)]

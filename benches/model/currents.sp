@@ -84,10 +84,12 @@ set window_step = "$&spacing"
 echo "window_low_v = $window_low"
 echo "window_high_v = $window_high"
 
-* mean inverse current over the ramp, code 0 and each bit alone, charging then discharging
-set codes = ( 0 1 2 4 8 16 32 64 128 256 512 )
+* mean inverse current over the ramp at each code, charging then discharging
+* the characterisation replaces the codes and the window's code with its own
+set codes = ( 0 512 )
+set window_code = 128
 foreach direction charge discharge
-  foreach code $codes 256
+  foreach code $codes $window_code
     let bit = 0
     while bit < 10
       let level = $supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
@@ -98,7 +100,7 @@ foreach direction charge discharge
     let inverse = mean(1 / abs(i(vramp)))
     echo "inverse $direction $code = $&inverse"
   end
-  * code 256 again, over the window that times the ramp, 10 mV inside each trip point
+  * the window's code again, over the window that times the ramp, 10 mV inside each trip point
   dc vramp $window_low $window_high $window_step
   let inverse = mean(1 / abs(i(vramp)))
   echo "inverse $direction window = $&inverse"
