@@ -63,20 +63,62 @@ One count of a window is 1.95 kHz, and one code step of the LO about 4.6 kHz acr
 
 ## Real-number model
 
-lo_model (model/lo_model.sv) is a real-number SystemVerilog model of the LO. Each half period is C·(V_high − V_low)/I(code) + t_delay, with I(code) the base current plus each set bit's current, for the charge and the discharge direction alike; lo is high while charging. The current follows a code change with a first-order lag, updated at each half period from the time since the last update. lo stays low while enable is low, and the first edge comes startup_s after enable rises. The function frequency_hz(code) gives the settled frequency of a code, for benches. The model reads its parameters from the file named by its PARAMETERS parameter, or by +parameters=FILE, one `name value` pair a line in SI units, and stops on a missing file, a missing, repeated or unknown key, an unreadable line or values that give no oscillation.
+lo_model (model/lo_model.sv) is a real-number SystemVerilog model of the LO. lo is high while the ramp charges and low while it discharges, and each half period is
 
-scripts/characterise.py writes the parameter file at the corner and mismatch seed of its run, on the netlist that signoff gives it (lo_core extracted from its layout):
+C·(V_high − V_low + V_overshoot)/I + t_delay
+
+with I the charge current in the first half and the discharge current in the second. The comparators' delay falls as the ramp steepens. The part of it that goes as 1/slope is the time the ramp takes to run V_overshoot past its trip point, so it enters the equation beside the swing, and t_delay holds the rest.
+
+Each direction's current is a function of the array total. The set bits' weights add up to a total u, in units of that direction's code-0 current I_0, and
+
+I(code) = I_0·(1 + u + p_2·u² + p_3·u³ + p_4·u⁴).
+
+The powers carry what the bits measured one at a time would miss: the discharge side compresses and the charge side expands as the array total grows, by up to 89 and 35 LSB of current at code 1023 at slow against the sum of the bits measured alone (design note on the model summing bits measured alone). With the powers at zero, the model is the plain sum of bit currents.
+
+The current follows a code change with a first-order lag, updated at each half period from the time since the last update. lo stays low while enable is low, and the first edge comes startup_s after enable rises. The function frequency_hz(code) gives the settled frequency of a code, for benches. The model reads its parameters from the file named by its PARAMETERS parameter, or by +parameters=FILE, one `name value` pair a line in SI units, and stops on a missing file, a missing, repeated or unknown key, an unreadable line or values that give no oscillation (a current that is not positive at some code among them).
+
+### Characterisation
+
+scripts/characterise.py writes the parameter file at the corner and mismatch seed of its run, on the netlist that signoff gives it (lo_core extracted from its layout). Its DC deck (benches/model/currents.sp) runs lo_top with the latch's outputs cut from chg and chgb, the steering held and the ramp swept across the trip points, and takes each current as 1/mean(1/I) over six points, so that the ramp time is C·ΔV/I exactly. It runs at the fit codes: 0, each bit alone (2^N), the lower code of each carry (2^N − 1), and 704, 832 and 960, array totals above bit 9 that no carry pair reaches.
 
 | Parameter | Source |
 |---|---|
 | vlow_v, vhigh_v | DC sweeps of the ramp at code 0, each approached from the side that the ramp comes from, where lo_comp_low's and lo_comp_high's outputs cross half of vloop |
-| base and bit currents, each direction | DC sweeps of the ramp across the trip points with the steering held (benches/model/currents.sp, lo_top with the latch's outputs cut from chg and chgb); each current is 1/mean(1/I) over six points, and a bit's current is that bit alone less code 0 |
-| cap_f | the ramp time of the code-256 transient (benches/model/ramp.sp) across a window 10 mV inside the trip points, over the DC integral of 1/I across the same window, the mean of rising and falling |
-| delay_s | half of what the code-256 period leaves over the two ramp times |
-| startup_s | the time from the start of the code-256 transient, from its initial conditions, to its first LO edge |
+| base_charge_a, base_discharge_a | the DC current at code 0 |
+| bitN_charge_a, bitN_discharge_a | the weight of bit N in the array total, in amperes; each is set so that the model's step from 2^N − 1 to 2^N equals the DC step of that direction exactly, whatever the powers |
+| charge_powerK, discharge_powerK (K = 2, 3, 4) | fitted by Gauss-Newton to the DC currents at every fit code, most of all the three above bit 9 |
+| cap_f | the ramp time of the code-128 transient (benches/model/ramp.sp) across a window 10 mV inside the trip points, over the DC integral of 1/I across the same window, the mean of rising and falling |
+| overshoot_v, delay_s | the periods of transients at codes 128 and 960 with the DC currents of those codes: their difference gives the swing plus overshoot, and the rest of the code-128 period the delay |
+| startup_s | the time from the start of the code-128 transient, from its initial conditions, to its first LO edge |
 | code_tau_s | 8.86 µs, the LO frequency's tail after 0 to 512 in code_jump at fast (design note on code settling); the model lets the whole step follow it, which is slower than the transistors, whose tail holds about 0.5 % of the frequency |
 
-tests/cases/lo_model_tt.par is such a file, written at tt without mismatch by `signoff sim signoff/lo.toml model --corner tt`; the logic benches use it.
+The delay's slope term comes from the second transient, not from the comparators' small-signal runs at their trip points. Both comparators have cross-coupled loads that regenerate once the ramp passes the trip point, so their delay for a ramp is not a small-signal quantity, and the second transient gives it directly for about one minute of CPU (48 to 61 s a transient at every corner). None of the four codes that the model bench judges is a transient fit code or one of the three DC codes above bit 9. Codes 0 and 512 are DC fit codes (code 0 and bit 9 alone) and can't be avoided.
+
+tests/cases/lo_model_tt.par is such a file, written at tt without mismatch by `signoff sim signoff/lo.toml model --corner tt` on the extracted core; the logic benches use it.
+
+### Model benches
+
+| Bench | Figure | Method |
+|---|---|---|
+| model (scripts/model_agreement.py) | error_pct | the characterisation, then transistor transients at codes 0, 512, 768 and 1023 against the model's own LO in Icarus at the same codes; prints each code's signed error (error_code0_pct and so on) and the largest magnitude as error_pct |
+| carry (scripts/carry_steps.py) | dnl_lsb, carry_error_lsb | DC runs only: the characterisation's DC deck at the fit codes and at 383/384, 639/640, 767/768 and 895/896, carries that the model is not fitted at; the model's table in Icarus with C, overshoot and delay fixed at their tt values (2.288 pF, 19.8 mV, 4.06 ns) |
+| cal (scripts/calibrate.py) | residual_khz | the characterisation, then lo_cal and the model in Icarus for 60 targets evenly spread over the band with both edges and the middles of the ten widest gaps between neighbouring code frequencies |
+
+dnl_lsb is the model's code-to-code step farthest from one LSB over all 1023 steps, signed, in LSB of the model's mean step (f(1023) − f(0))/1023. carry_error_lsb is the largest difference between the model's step and the transistors' DC step at the four unfitted carries, both in LSB of the same mean step, where the DC step puts the measured charge and discharge currents of the two codes through the model's period equation. Because the carry bench runs no transient, it fixes C, the overshoot and the delay. Steps in LSB of the mean step depend on them only through the weighting of 1/I across the range, and the bench also prints both figures with no overshoot and no delay (dnl_without_delay_lsb, carry_error_without_delay_lsb). At tt, slow and fast, dropping the overshoot and the delay moved dnl_lsb by 0.022 to 0.024 LSB and carry_error_lsb by 0.002 LSB at most, and taking C, overshoot and delay from the model bench at the same corner instead of tt moved them by 0.003 and 0.0001 LSB at most. A tenth of their margins is at least 0.10 and 0.045 LSB.
+
+| Figure, extracted core | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| model error at code 0, % | −0.020 | −0.038 | −0.057 | |
+| model error at code 512, % | −0.016 | +0.021 | +0.003 | |
+| model error at code 768, % | −0.001 | +0.006 | +0.003 | |
+| model error at code 1023, % | −0.017 | +0.015 | −0.017 | |
+| error_pct (model_agreement) | 0.020 | 0.038 | 0.057 | ≤ 1 |
+| dnl_lsb (model_dnl) | 0.572 | 0.599 | 0.518 | −0.5 to 2.5 |
+| carry_error_lsb (model_carries) | 0.045 | 0.024 | 0.033 | ≤ 0.5 |
+| overshoot, mV | 19.8 | 23.2 | 17.9 | |
+| delay, ns | 4.06 | 3.99 | 4.27 | |
+
+The model's step farthest from one LSB is its smallest (0.52 to 0.60 LSB), at 1007 to 1008 at every corner: the carry from the fine bits into bit 4, which steps 0.57 to 0.70 LSB of current, near the top of the range, where each LSB of current moves the frequency least. With one of bit 8's sixteen units left out (tests/faults/bit8_unit_missing.patch), the carry bench gave dnl_lsb = −16.0 at tt, so signoff's faults check aims that fault at model_dnl.
 
 ## Benches
 
@@ -98,15 +140,15 @@ The calibrations of lo_cal_bench in that run:
 
 | Case | Target, MHz | Code | Model frequency at the code, MHz | Error, kHz | Reference cycles |
 |---|---|---|---|---|---|
-| band edge | 9.0000 | 367 | 9.0018 | +1.8 | 26400 |
-| across the band | 9.1900 | 409 | 9.1873 | −2.7 | 26400 |
-| across the band | 9.3875 | 454 | 9.3863 | −1.2 | 26400 |
-| across the band | 9.5800 | 498 | 9.5802 | +0.2 | 26400 |
-| across the band | 9.7731 | 545 | 9.7747 | +1.6 | 26400 |
-| across the band | 9.9700 | 590 | 9.9728 | +2.8 | 26400 |
-| band edge | 10.1600 | 633 | 10.1591 | −0.9 | 26400 |
-| LO starting 10 µs after start | 9.6000 | 502 | 9.5984 | −1.6 | 26438 |
-| after a reset during a search | 10.0500 | 608 | 10.0493 | −0.7 | 26400 |
+| band edge | 9.0000 | 363 | 8.9989 | −1.1 | 26400 |
+| across the band | 9.1900 | 404 | 9.1873 | −2.7 | 26400 |
+| across the band | 9.3875 | 447 | 9.3858 | −1.7 | 26400 |
+| across the band | 9.5800 | 490 | 9.5819 | +1.9 | 26400 |
+| across the band | 9.7731 | 532 | 9.7728 | −0.3 | 26400 |
+| across the band | 9.9700 | 576 | 9.9719 | +1.9 | 26400 |
+| band edge | 10.1600 | 617 | 10.1581 | −1.9 | 26400 |
+| LO starting 10 µs after start | 9.6000 | 494 | 9.6007 | +0.7 | 26438 |
+| after a reset during a search | 10.0500 | 593 | 10.0487 | −1.3 | 26400 |
 | below the trim range | | 0 | | | at_limit |
 | above the trim range | | 1023 | | | at_limit |
 | dead LO | | 512 | | | lo_dead after 259 |
