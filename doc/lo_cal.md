@@ -118,6 +118,8 @@ dnl_lsb is the model's code-to-code step farthest from one LSB over all 1023 ste
 | overshoot, mV | 19.8 | 23.2 | 17.9 | |
 | delay, ns | 4.06 | 3.99 | 4.27 | |
 
+On the new model the cal bench gave residual_khz = 2.59 kHz at tt without mismatch and 3.01 and 3.59 kHz at mismatch samples 1 and 2 (`signoff sim signoff/lo.toml cal --corner tt`); the other corners and samples were not run with it. One run of a command bench took, at tt, slow and fast, 450, 628 and 458 s for model, 133, 190 and 144 s for carry, and 268 s for cal at tt.
+
 The model's step farthest from one LSB is its smallest (0.52 to 0.60 LSB), at 1007 to 1008 at every corner: the carry from the fine bits into bit 4, which steps 0.57 to 0.70 LSB of current, near the top of the range, where each LSB of current moves the frequency least. With one of bit 8's sixteen units left out (tests/faults/bit8_unit_missing.patch), the carry bench gave dnl_lsb = −16.0 at tt, so signoff's faults check aims that fault at model_dnl.
 
 ## Benches
