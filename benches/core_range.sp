@@ -3,6 +3,8 @@ lo_core ramp currents at codes 0 and 1023
 * supply and reference
 vsupply vdd 0 {vdd}
 ireference vdd iref 10u
+vreference reference 0 1.0
+rreference reference vref 100
 
 * code inputs at vdd levels through 1 kohm
 vcode0 code0_drive 0 0
@@ -35,9 +37,11 @@ rchgb chgb_drive chgb 1k
 * ramp held at its mean
 vramp ramp 0 0.55
 
-xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain discharge_gate lo_core
 .include $ROOT/circuits/lo_sum_amp.sp
-xsum_amp sum mirror_drain pgate pgate vbn vdd 0 lo_sum_amp
+xsum_amp sum mirror_drain level pgate pgate discharge_gate discharge_gate vbn vdd 0 lo_sum_amp
+.include $ROOT/circuits/lo_ladder.sp
+xladder vref vh vl level 0 lo_ladder
 
 * gate loads standing in for the bias users
 xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u

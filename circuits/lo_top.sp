@@ -1,7 +1,7 @@
 .subckt lo_top iref vref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 lo vdd vss
-xcore iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd vss sum pgate mirror_drain lo_core
-xsum_amp sum mirror_drain pgate pgate vbn vdd vss lo_sum_amp
-xladder vref vh vl vss lo_ladder
+xcore iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd vss sum pgate mirror_drain discharge_gate lo_core
+xsum_amp sum mirror_drain level pgate pgate discharge_gate discharge_gate vbn vdd vss lo_sum_amp
+xladder vref vh vl level vss lo_ladder
 xhigh ramp vh r vbn vloop vdd vss lo_comp_high
 xlow vl ramp s vbp vloop vdd vss lo_comp_low
 xbias vbn vcn vbp vdd vss lo_bias
@@ -26,4 +26,6 @@ cwire_vbp vbp vss 30f
 cwire_sum sum vss 10f
 cwire_pgate pgate vss 10f
 cwire_mirror_drain mirror_drain vss 10f
+cwire_discharge_gate discharge_gate vss 10f
+cwire_level level vss 20f
 .ends

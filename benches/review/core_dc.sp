@@ -1,8 +1,10 @@
-lo_core dc currents against code, supply and ramp level
+lo_core ramp-averaged currents against code and supply, and the array's superposition at each carry
 
 * supply and reference
 vsupply vdd 0 {vdd}
 ireference vdd iref 10u
+vreference reference 0 1.0
+rreference reference vref 100
 
 * code inputs at vdd levels through 1 kohm
 vcode0 code0_drive 0 0
@@ -32,11 +34,12 @@ vchgb chgb_drive 0 0
 rchg chg_drive chg 1k
 rchgb chgb_drive chgb 1k
 
-* ramp held
+* ramp held by the bench and swept between the thresholds
 vramp ramp 0 0.55
 
-xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
-xsum_amp sum mirror_drain pgate pgate vbn vdd 0 lo_sum_amp
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain discharge_gate lo_core
+xsum_amp sum mirror_drain level pgate pgate discharge_gate discharge_gate vbn vdd 0 lo_sum_amp
+xladder vref vh vl level 0 lo_ladder
 
 * gate loads standing in for the bias users
 xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
@@ -44,126 +47,101 @@ xload_vcn 0 vcn 0 0 sg13_lv_nmos w=10u l=0.5u
 
 .control
 set num_threads=1
-save i(vramp) v(vdd)
+save i(vramp) v(vdd) v(vl) v(vh)
 op
 let now = v(vdd)
-set supply = $&now
+set corner_supply = $&now
+let now = v(vl)
+set low = "$&now"
+let now = v(vh)
+set high = "$&now"
+echo "ramp_low_v = $low"
+echo "ramp_high_v = $high"
 
-* code 512, charge
-alter vcode9 dc = $supply
-op
-let now = i(vramp)
-set charge_mid = $&now
-alter vramp dc = 0.84
-op
-let now = i(vramp)
-set charge_top = $&now
-alter vramp dc = 0.3
-op
-let now = i(vramp)
-set charge_bottom = $&now
-
-* code 512, discharge
-alter vchg dc = 0
-alter vchgb dc = 0.9
-alter vramp dc = 0.55
-op
-let now = -i(vramp)
-set discharge_mid = $&now
-alter vramp dc = 0.26
-op
-let now = -i(vramp)
-set discharge_bottom = $&now
-alter vramp dc = 0.8
-op
-let now = -i(vramp)
-set discharge_top = $&now
-
-* supply sensitivity at code 512
-alter vramp dc = 0.55
-alter vsupply dc = 1.08
-alter vcode9 dc = 1.08
-op
-let now = -i(vramp)
-set discharge_low = $&now
-alter vsupply dc = 1.32
-alter vcode9 dc = 1.32
-op
-let now = -i(vramp)
-set discharge_high = $&now
-alter vchg dc = 0.9
-alter vchgb dc = 0
-op
-let now = i(vramp)
-set charge_high = $&now
-alter vsupply dc = 1.08
-alter vcode9 dc = 1.08
-op
-let now = i(vramp)
-set charge_low = $&now
-alter vsupply dc = $supply
-alter vcode9 dc = $supply
-
-* charge current at each code of the carry steps
-set codes = ( 0 15 16 255 256 511 512 1023 )
-foreach code $codes
-  let bit = 0
-  while bit < 10
-    let level = $supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
-    alter vcode$&bit dc = $&level
-    let bit = bit + 1
+* each figure is the harmonic mean over the ramp, 1/mean(1/I), as the characterisation takes it
+set codes = ( 0 1 2 4 8 16 32 64 128 256 512 15 31 63 127 255 511 1023 )
+foreach pass 0 1
+  set direction = charge
+  if $pass = 1
+    set direction = discharge
+    alter vchg dc = 0
+    alter vchgb dc = 0.9
   end
-  op
-  let now = i(vramp)
-  set code$code = $&now
-  let now = @n.xdut.xarray_cascode.nsg13_lv_nmos[ids]
-  set array$code = $&now
-end
 
-let i_charge_ua = $charge_mid * 1e6
-let i_discharge_ua = $discharge_mid * 1e6
-let charge_supply_pct = 100 * ($charge_high - $charge_low) / $charge_mid
-let discharge_supply_pct = 100 * ($discharge_high - $discharge_low) / $discharge_mid
-let charge_headroom_pct = 100 * $charge_top / $charge_mid
-let discharge_headroom_pct = 100 * $discharge_bottom / $discharge_mid
-let charge_bottom_pct = 100 * $charge_bottom / $charge_mid
-let discharge_top_pct = 100 * $discharge_top / $discharge_mid
-let i_code0_ua = $code0 * 1e6
-let i_code15_ua = $code15 * 1e6
-let i_code16_ua = $code16 * 1e6
-let i_code512_ua = $code512 * 1e6
-let i_code1023_ua = $code1023 * 1e6
-let lsb = ($code1023 - $code0) / 1023
-let step_15_16_na = ($code16 - $code15) * 1e9
-let step_15_16_lsb = ($code16 - $code15) / lsb
-let step_255_256_lsb = ($code256 - $code255) / lsb
-let step_511_512_lsb = ($code512 - $code511) / lsb
-let i_bit4_na = ($code16 - $code0) * 1e9
-let i_bit4_lsb = ($code16 - $code0) / lsb
-let i_bit4_array_na = ($array16 - $array0) * 1e9
-let lsb_na = lsb * 1e9
-let updown_pct = 200 * ($charge_mid - $discharge_mid) / ($charge_mid + $discharge_mid)
-echo "i_charge_ua = $&i_charge_ua"
-echo "i_discharge_ua = $&i_discharge_ua"
-echo "charge_supply_pct = $&charge_supply_pct"
-echo "discharge_supply_pct = $&discharge_supply_pct"
-echo "charge_headroom_pct = $&charge_headroom_pct"
-echo "discharge_headroom_pct = $&discharge_headroom_pct"
-echo "charge_bottom_pct = $&charge_bottom_pct"
-echo "discharge_top_pct = $&discharge_top_pct"
-echo "i_code0_ua = $&i_code0_ua"
-echo "i_code15_ua = $&i_code15_ua"
-echo "i_code16_ua = $&i_code16_ua"
-echo "i_code512_ua = $&i_code512_ua"
-echo "i_code1023_ua = $&i_code1023_ua"
-echo "step_15_16_na = $&step_15_16_na"
-echo "lsb_na = $&lsb_na"
-echo "step_15_16_lsb = $&step_15_16_lsb"
-echo "step_255_256_lsb = $&step_255_256_lsb"
-echo "step_511_512_lsb = $&step_511_512_lsb"
-echo "i_bit4_na = $&i_bit4_na"
-echo "i_bit4_lsb = $&i_bit4_lsb"
-echo "i_bit4_array_na = $&i_bit4_array_na"
-echo "updown_pct = $&updown_pct"
+  * supply sensitivity at codes 0, 512 and 1023
+  foreach code 0 512 1023
+    foreach supply 1.08 1.32
+      alter vsupply dc = $supply
+      let bit = 0
+      while bit < 10
+        let level = $supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+        alter vcode$&bit dc = $&level
+        let bit = bit + 1
+      end
+      dc vramp $low $high 0.01
+      let mean_current = 1 / mean(1 / abs(i(vramp)))
+      if $supply = 1.08
+        set at_low = "$&mean_current"
+      else
+        set at_high = "$&mean_current"
+      end
+    end
+    let change = 100 * ($at_high - $at_low) / $at_low
+    echo "{$direction}_supply_code{$code}_pct = $&change"
+  end
+
+  * every bit alone, the carry codes and full scale at the corner's supply
+  alter vsupply dc = $corner_supply
+  foreach code $codes
+    let bit = 0
+    while bit < 10
+      let level = $corner_supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+      alter vcode$&bit dc = $&level
+      let bit = bit + 1
+    end
+    dc vramp $low $high 0.01
+    let mean_current = 1 / mean(1 / abs(i(vramp)))
+    set current_$code = "$&mean_current"
+  end
+
+  * superposition at each carry: the dc step against the step that the bits alone predict
+  let lsb = ($current_1023 - $current_0) / 1023
+  let full_ua = $current_1023 * 1e6
+  let zero_ua = $current_0 * 1e6
+  let lsb_na = lsb * 1e9
+  echo "{$direction}_code0_ua = $&zero_ua"
+  echo "{$direction}_code1023_ua = $&full_ua"
+  echo "{$direction}_lsb_na = $&lsb_na"
+  let step = $current_16 - $current_15
+  let error = (step - ($current_16 - $current_0 - (0 + $current_1 - $current_0 + $current_2 - $current_0 + $current_4 - $current_0 + $current_8 - $current_0))) / lsb
+  let step = step / lsb
+  echo "{$direction}_step_16_lsb = $&step"
+  echo "{$direction}_superposition_16_lsb = $&error"
+  let step = $current_32 - $current_31
+  let error = (step - ($current_32 - $current_0 - (0 + $current_1 - $current_0 + $current_2 - $current_0 + $current_4 - $current_0 + $current_8 - $current_0 + $current_16 - $current_0))) / lsb
+  let step = step / lsb
+  echo "{$direction}_step_32_lsb = $&step"
+  echo "{$direction}_superposition_32_lsb = $&error"
+  let step = $current_64 - $current_63
+  let error = (step - ($current_64 - $current_0 - (0 + $current_1 - $current_0 + $current_2 - $current_0 + $current_4 - $current_0 + $current_8 - $current_0 + $current_16 - $current_0 + $current_32 - $current_0))) / lsb
+  let step = step / lsb
+  echo "{$direction}_step_64_lsb = $&step"
+  echo "{$direction}_superposition_64_lsb = $&error"
+  let step = $current_128 - $current_127
+  let error = (step - ($current_128 - $current_0 - (0 + $current_1 - $current_0 + $current_2 - $current_0 + $current_4 - $current_0 + $current_8 - $current_0 + $current_16 - $current_0 + $current_32 - $current_0 + $current_64 - $current_0))) / lsb
+  let step = step / lsb
+  echo "{$direction}_step_128_lsb = $&step"
+  echo "{$direction}_superposition_128_lsb = $&error"
+  let step = $current_256 - $current_255
+  let error = (step - ($current_256 - $current_0 - (0 + $current_1 - $current_0 + $current_2 - $current_0 + $current_4 - $current_0 + $current_8 - $current_0 + $current_16 - $current_0 + $current_32 - $current_0 + $current_64 - $current_0 + $current_128 - $current_0))) / lsb
+  let step = step / lsb
+  echo "{$direction}_step_256_lsb = $&step"
+  echo "{$direction}_superposition_256_lsb = $&error"
+  let step = $current_512 - $current_511
+  let error = (step - ($current_512 - $current_0 - (0 + $current_1 - $current_0 + $current_2 - $current_0 + $current_4 - $current_0 + $current_8 - $current_0 + $current_16 - $current_0 + $current_32 - $current_0 + $current_64 - $current_0 + $current_128 - $current_0 + $current_256 - $current_0))) / lsb
+  let step = step / lsb
+  echo "{$direction}_step_512_lsb = $&step"
+  echo "{$direction}_superposition_512_lsb = $&error"
+end
 .endc
 .end

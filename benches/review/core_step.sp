@@ -5,6 +5,8 @@ lo_core ramp current after a supply ramp and after the major carry
 .param step_up=120u step_down=135u code_zero=150u trial_up=165u trial_down=180u edge=0.2n
 vsupply vdd 0 pwl(0 0 1u {vdd})
 ireference vdd iref 10u
+vreference reference 0 1.0
+rreference reference vref 100
 
 * code inputs at vdd levels through 1 kohm
 vlow drive_low 0 pwl(0 0 1u {vdd} {step_up} {vdd} {step_up + edge} 0 {step_down} 0 {step_down + edge} {vdd}
@@ -31,8 +33,9 @@ rchgb chgb_drive chgb 1k
 * ramp held at its mean
 vramp ramp 0 0.55
 
-xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
-xsum_amp sum mirror_drain pgate pgate vbn vdd 0 lo_sum_amp
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain discharge_gate lo_core
+xsum_amp sum mirror_drain level pgate pgate discharge_gate discharge_gate vbn vdd 0 lo_sum_amp
+xladder vref vh vl level 0 lo_ladder
 
 * the real users of vbn and vcn, lo_comp_high with its inputs at the ramp mean and lo_bias, and the wire loads of lo_top
 vinput input 0 pwl(0 0 1u 0.55)

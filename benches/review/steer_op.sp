@@ -3,6 +3,8 @@ lo_core steering operating points
 * supply and reference
 vsupply vdd 0 {vdd}
 ireference vdd iref 10u
+vreference reference 0 1.0
+rreference reference vref 100
 
 * code inputs at vdd levels through 1 kohm
 vcode0 code0_drive 0 0
@@ -35,8 +37,9 @@ rchgb chgb_drive chgb 1k
 * ramp held at either end of its swing, overshoot included
 vramp ramp 0 0.3
 
-xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain lo_core
-xsum_amp sum mirror_drain pgate pgate vbn vdd 0 lo_sum_amp
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd 0 sum pgate mirror_drain discharge_gate lo_core
+xsum_amp sum mirror_drain level pgate pgate discharge_gate discharge_gate vbn vdd 0 lo_sum_amp
+xladder vref vh vl level 0 lo_ladder
 
 * gate loads standing in for the bias users
 xload_vbn 0 vbn 0 0 sg13_lv_nmos w=40u l=34u
