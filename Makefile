@@ -6,11 +6,11 @@ export KLAYOUT_PATH
 SIGNOFF ?= signoff
 CONFIG = signoff/lo.toml
 CORNER ?= tt
-REVIEW = core_dc core_step code_settle code_jump sum_amp_start steer_op ladder_dc comp_delay comp_push reg_line latch_drive rail_dip
+REVIEW = core_dc core_step code_settle code_jump supply_step sum_amp_start steer_op ladder_dc comp_delay comp_push reg_line latch_drive rail_dip
 CROSSING_BENCHES = core_dc steer_op ladder_dc comp_delay comp_push reg_line stab latch_drive osc
 CROSSINGS = slow,fast_hot_low,slow_hot_low,typical_hot_low,fast_cold_high,fast_passives_slow,slow_passives_fast
 
-.PHONY: setup run test bench review layout crossings trim-mismatch logic flow datasheet clean
+.PHONY: setup run test bench review layout crossings trim-mismatch duty-mismatch logic flow datasheet clean
 
 setup: $(VENV)/setup.stamp
 
@@ -63,6 +63,9 @@ crossings: setup
 
 trim-mismatch: setup
 	$(SIGNOFF) sim benches/mismatch.toml trim --corner tt,slow,fast --samples 6 --out build/trim_mismatch
+
+duty-mismatch: setup layout
+	$(SIGNOFF) sim benches/duty_mismatch.toml duty core_dc --corner tt,slow,fast --samples 30 --out build/duty_mismatch
 
 logic: setup
 	$(PYTHON) scripts/logic_bench.py

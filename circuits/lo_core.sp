@@ -14,7 +14,7 @@ xbias_diode bias_top bias_top vdd vdd sg13_lv_pmos w=1u l=0.3u
 xbias_resistor bias_top vcp vss rppd w=1u l=30u
 
 * base source
-xbase base_drain vbn vss vss sg13_lv_nmos w=216u l=34u
+xbase base_drain vbn vss vss sg13_lv_nmos w=232u l=34u ng=2
 xbase_cascode sum vcn base_drain vss sg13_lv_nmos w=60u l=2u
 
 * coarse units are 10 um by 84 um; narrow 34 um units lost current per um at slow against the base fingers
@@ -59,7 +59,7 @@ xunit9_30 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_31 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit9_32 unit9 vbn vss vss sg13_lv_nmos w=10u l=84u
 xcascode9 bit9 vcn unit9 vss sg13_lv_nmos w=55u l=0.5u
-xswitch9 sum code9 bit9 vss sg13_lv_nmos w=16u l=0.13u
+xswitch9 sum code9 bit9 vss sg13_lv_nmos w=32u l=0.13u
 xdump9 bit9 code9 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * bit 8, 16 coarse units
@@ -80,7 +80,7 @@ xunit8_14 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit8_15 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit8_16 unit8 vbn vss vss sg13_lv_nmos w=10u l=84u
 xcascode8 bit8 vcn unit8 vss sg13_lv_nmos w=35.8u l=0.5u
-xswitch8 sum code8 bit8 vss sg13_lv_nmos w=8u l=0.13u
+xswitch8 sum code8 bit8 vss sg13_lv_nmos w=16u l=0.13u
 xdump8 bit8 code8 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * bit 7, 8 coarse units
@@ -93,7 +93,7 @@ xunit7_6 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit7_7 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit7_8 unit7 vbn vss vss sg13_lv_nmos w=10u l=84u
 xcascode7 bit7 vcn unit7 vss sg13_lv_nmos w=23.3u l=0.5u
-xswitch7 sum code7 bit7 vss sg13_lv_nmos w=4u l=0.13u
+xswitch7 sum code7 bit7 vss sg13_lv_nmos w=8u l=0.13u
 xdump7 bit7 code7 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * bit 6, 4 coarse units
@@ -102,14 +102,14 @@ xunit6_2 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit6_3 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit6_4 unit6 vbn vss vss sg13_lv_nmos w=10u l=84u
 xcascode6 bit6 vcn unit6 vss sg13_lv_nmos w=15.2u l=0.5u
-xswitch6 sum code6 bit6 vss sg13_lv_nmos w=2u l=0.13u
+xswitch6 sum code6 bit6 vss sg13_lv_nmos w=4u l=0.13u
 xdump6 bit6 code6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * bit 5, 2 coarse units
 xunit5_1 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
 xunit5_2 unit5 vbn vss vss sg13_lv_nmos w=10u l=84u
 xcascode5 bit5 vcn unit5 vss sg13_lv_nmos w=9.9u l=0.5u
-xswitch5 sum code5 bit5 vss sg13_lv_nmos w=1u l=0.13u
+xswitch5 sum code5 bit5 vss sg13_lv_nmos w=2u l=0.13u
 xdump5 bit5 code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * bit 4 and the fine bits share one cascode; the node moves with at most two units of current

@@ -15,64 +15,67 @@ reference        nmos  40u    34u   vbn            vbn            vss
 reference_cascode nmos 20u    0.5u  iref           vcn            vbn
 gate_resistor    rppd  1u     4u    iref           vcn
 bias_sink        nmos  40u    34u   vcp            vbn            vss
-bias_diode       pmos  1u     0.3u  vcp            vcp            vdd
-base1            nmos  84u    34u   base_drain     vbn            vss
-base2            nmos  84u    34u   base_drain     vbn            vss
-base3            nmos  84u    34u   base_drain     vbn            vss
+bias_diode       pmos  1u     0.3u  bias_top       bias_top       vdd
+bias_resistor    rppd  1u     30u   bias_top       vcp
+base1            nmos  116u   34u   base_drain     vbn            vss
+base2            nmos  116u   34u   base_drain     vbn            vss
 base_cascode     nmos  60u    2u    sum            vcn            base_drain
-array_cascode    nmos  60u    2u    sum            vcn            array
-switch9          nmos  16u    0.13u array          code9          unit9
-switch8          nmos  8u     0.13u array          code8          unit8
-switch7          nmos  4u     0.13u array          code7          unit7
-switch6          nmos  2u     0.13u array          code6          unit6
-switch5          nmos  1u     0.13u array          code5          unit5
+cascode9         nmos  55u    0.5u  bit9           vcn            unit9
+cascode8         nmos  35.8u  0.5u  bit8           vcn            unit8
+cascode7         nmos  23.3u  0.5u  bit7           vcn            unit7
+cascode6         nmos  15.2u  0.5u  bit6           vcn            unit6
+cascode5         nmos  9.9u   0.5u  bit5           vcn            unit5
+array_cascode    nmos  7.5u   0.5u  sum            vcn            array
+switch9          nmos  32u    0.13u sum            code9          bit9
+switch8          nmos  16u     0.13u sum            code8          bit8
+switch7          nmos  8u     0.13u sum            code7          bit7
+switch6          nmos  4u     0.13u sum            code6          bit6
+switch5          nmos  2u     0.13u sum            code5          bit5
 switch4          nmos  0.5u   0.13u array          code4          unit4
 switch3          nmos  0.5u   0.13u array          code3          unit3
 switch2          nmos  0.5u   0.13u array          code2          unit2
 switch1          nmos  0.5u   0.13u array          code1          unit1
 switch0          nmos  0.5u   0.13u array          code0          unit0
-dump9            pmos  4u     0.13u unit9          code9          vdd
-dump8            pmos  2u     0.13u unit8          code8          vdd
-dump7            pmos  1u     0.13u unit7          code7          vdd
-dump6            pmos  0.5u   0.13u unit6          code6          vdd
-dump5            pmos  0.3u   0.13u unit5          code5          vdd
+dump9            pmos  4u     0.13u bit9           code9          vdd
+dump8            pmos  2u     0.13u bit8           code8          vdd
+dump7            pmos  1u     0.13u bit7           code7          vdd
+dump6            pmos  0.5u   0.13u bit6           code6          vdd
+dump5            pmos  0.3u   0.13u bit5           code5          vdd
 dump4            pmos  0.3u   0.13u unit4          code4          vdd
-dump3            pmos  0.3u   0.13u unit3          code3          vdd
-dump2            pmos  0.3u   0.13u unit2          code2          vdd
-dump1            pmos  0.3u   0.13u unit1          code1          vdd
-dump0            pmos  0.3u   0.13u unit0          code0          vdd
 feed_cascode     nmos  2u     2u    fine_pgate     vcn            fine_feed
 turn_diode       pmos  4u     8u    fine_pgate     fine_pgate     vdd
 turn_source      pmos  4u     8u    fine_gate      fine_pgate     vdd
-sum_source1      pmos  20u    0.5u  sum_mid        pgate          vdd
-sum_source2      pmos  20u    0.5u  sum_mid        pgate          vdd
-sum_source3      pmos  20u    0.5u  sum_mid        pgate          vdd
-sum_source4      pmos  20u    0.5u  sum_mid        pgate          vdd
-charge_source    pmos  20u    0.5u  charge_mid     pgate          vdd
-mirror_source    pmos  20u    0.5u  mirror_mid     pgate          vdd
+sum_source1      pmos  20u    1u    sum_mid        pgate          vdd
+sum_source2      pmos  20u    1u    sum_mid        pgate          vdd
+sum_source3      pmos  20u    1u    sum_mid        pgate          vdd
+sum_source4      pmos  20u    1u    sum_mid        pgate          vdd
+sum_source5      pmos  20u    1u    sum_mid        pgate          vdd
+sum_source6      pmos  20u    1u    sum_mid        pgate          vdd
+sum_source7      pmos  20u    1u    sum_mid        pgate          vdd
+sum_source8      pmos  20u    1u    sum_mid        pgate          vdd
+charge_source1   pmos  20u    1u    charge_mid     pgate          vdd
+mirror_source1   pmos  20u    1u    mirror_mid     pgate          vdd
+charge_source2   pmos  20u    1u    charge_mid     pgate          vdd
+mirror_source2   pmos  20u    1u    mirror_mid     pgate          vdd
 sum_cascode1     pmos  20u    0.3u  sum            vcp            sum_mid
 sum_cascode2     pmos  20u    0.3u  sum            vcp            sum_mid
 sum_cascode3     pmos  20u    0.3u  sum            vcp            sum_mid
 sum_cascode4     pmos  20u    0.3u  sum            vcp            sum_mid
 charge_cascode   pmos  20u    0.3u  ramp           vcp            charge_mid
 mirror_cascode   pmos  20u    0.3u  mirror_drain   vcp            mirror_mid
-mirror_resistor  rppd  1u     16u   mirror_drain   discharge_bias
-discharge_resistor rppd 1u    30u   discharge_bias discharge_gate
-discharge_diode  nmos  20u    4u    discharge_mid  discharge_gate vss
-discharge_diode_cascode nmos 20u 0.5u discharge_gate discharge_bias discharge_mid
-discharge_source1 nmos 20u    4u    steer_common   discharge_gate vss
-discharge_source2 nmos 20u    4u    steer_common   discharge_gate vss
-steer_discharge  nmos  8u     0.13u discharge_ramp chgb           steer_common
-steer_discharge_dump nmos 8u  0.13u discharge_dump chg            steer_common
-discharge_cascode1 nmos 20u   0.5u  ramp           discharge_bias discharge_ramp
-discharge_cascode2 nmos 20u   0.5u  ramp           discharge_bias discharge_ramp
-discharge_cascode_dump1 nmos 20u 0.5u vdd          discharge_bias discharge_dump
-discharge_cascode_dump2 nmos 20u 0.5u vdd          discharge_bias discharge_dump
-cancel9          cmim  9.3u   9.3u  code9          vbn
-cancel8          cmim  6.58u  6.58u code8          vbn
-cancel7          cmim  4.65u  4.65u code7          vbn
-cancel6          cmim  3.28u  3.28u code6          vbn
-cancel5          cmim  2.32u  2.32u code5          vbn
+discharge_bias_source pmos 1u 1.2u  discharge_bias bias_top       vdd
+discharge_bias_diode nmos 2u  4u    discharge_bias discharge_bias discharge_foot
+discharge_bias_resistor rppd 1u 40u discharge_foot vss
+discharge_diode  nmos  40u    4u    discharge_mid  discharge_gate vss
+discharge_diode_cascode nmos 40u 1u mirror_drain   discharge_bias discharge_mid
+discharge_source1 nmos 40u    4u    steer_common   discharge_gate vss
+discharge_source2 nmos 40u    4u    steer_common   discharge_gate vss
+steer_discharge  nmos  24u    0.13u discharge_ramp chgb           steer_common
+steer_discharge_dump nmos 24u 0.13u discharge_dump chg            steer_common
+discharge_cascode1 nmos 40u   1u    ramp           discharge_bias discharge_ramp
+discharge_cascode2 nmos 40u   1u    ramp           discharge_bias discharge_ramp
+discharge_cascode_dump1 nmos 40u 1u vdd            discharge_bias discharge_dump
+discharge_cascode_dump2 nmos 40u 1u vdd            discharge_bias discharge_dump
 cancel4          cmim  1.64u  1.64u code4          vbn
 ramp_cap1        cmim  18.26u 18.26u ramp          vss
 ramp_cap2        cmim  18.26u 18.26u ramp          vss
@@ -124,25 +127,28 @@ d.ad
 """
 
 # placement, bottom to top: rows of the array's lower half, the centre band, its upper half, then the periphery
-CENTRE = [["bias_sink", "reference"], ["base1", "base2", "base3"]]
+CENTRE = [["bias_sink", "reference"], ["base1", "base2"]]
 PERIPHERY = [
     ("n", ["switch9", "switch8", "switch7", "switch6", "switch5", "switch4",
            "switch3", "switch2", "switch1", "switch0"]),
-    ("vdd", ["dump9", "dump8", "dump7", "dump6", "dump5", "dump4", "dump3", "dump2", "dump1", "dump0"]),
-    ("n", ["array_cascode", "base_cascode", "reference_cascode", "feed_cascode"]),
-    ("n", ["discharge_diode_cascode", "discharge_source1", "discharge_diode", "discharge_source2",
-           "steer_discharge", "steer_discharge_dump", "discharge_cascode1", "discharge_cascode_dump1",
+    ("vdd", ["dump9", "dump8", "dump7", "dump6", "dump5", "dump4"]),
+    ("n", ["cascode9", "cascode8", "cascode7", "cascode6", "cascode5", "array_cascode",
+           "base_cascode", "reference_cascode", "feed_cascode"]),
+    ("n", ["discharge_source1", "discharge_diode", "discharge_source2", "discharge_diode_cascode",
+           "discharge_bias_diode"]),
+    ("n", ["steer_discharge", "steer_discharge_dump", "discharge_cascode1", "discharge_cascode_dump1",
            "discharge_cascode_dump2", "discharge_cascode2"]),
-    ("r", ["gate_resistor", "mirror_resistor", "discharge_resistor"]),
-    ("vdd", ["bias_diode", "turn_diode", "turn_source"]),
-    ("vdd", ["sum_source1", "charge_source", "sum_source2", "sum_source3", "mirror_source", "sum_source4"]),
+    ("r", ["gate_resistor", "bias_resistor", "discharge_bias_resistor"]),
+    ("vdd", ["bias_diode", "discharge_bias_source", "turn_diode", "turn_source"]),
+    ("vdd", ["sum_source1", "sum_source2", "charge_source1", "sum_source3", "mirror_source1", "sum_source4",
+             "sum_source5", "mirror_source2", "sum_source6", "charge_source2", "sum_source7", "sum_source8"]),
     ("vdd", ["sum_cascode1", "charge_cascode", "sum_cascode2", "sum_cascode3", "mirror_cascode", "sum_cascode4"]),
-    ("c", ["cancel9", "cancel8", "cancel7", "cancel6", "cancel5", "cancel4"]),
+    ("c", ["cancel4"]),
     ("c", ["ramp_cap1", "ramp_cap2", "ramp_cap3", "ramp_cap4"]),
 ]
 
 PORTS = (["iref"] + [f"code{bit}" for bit in range(10)]
-         + ["chg", "chgb", "ramp", "vbn", "vcn", "vdd", "vss", "sum", "pgate", "mirror_drain"])
+         + ["chg", "chgb", "ramp", "vbn", "vcn", "vdd", "vss", "sum", "pgate", "mirror_drain", "discharge_gate"])
 
 # geometry in um
 UNIT_GAP = 2.0       # between array units
@@ -381,6 +387,10 @@ for kind, names in rows:
     for net, *_ in terminals:
         if net not in nets:
             nets.append(net)
+    # the gate lines take the top tracks with the vss track below them, so that no drain track runs beside them
+    if kind in ("array", "centre"):
+        gates = [net for net in ("vss", "fine_gate", "vbn") if net in nets]
+        nets = [net for net in nets if net not in gates] + gates
     tracks = {net: channel_y + 0.4 + TRACK_PITCH * k for k, net in enumerate(nets)}
     channels.append((kind, terminals, tracks))
     y = channel_y + TRACK_PITCH * len(nets) + 1.0

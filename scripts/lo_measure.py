@@ -86,6 +86,8 @@ def code_settling(edges, steps, wait, tolerance_pct, average=4, final_span=1e-6)
     before the last edge for the last one. Returns a list of (error_pct,
     settle_s, final_hz), one for each step.
     """
+    if not final_span > 0:
+        raise MeasureError(f"the final span must be positive, got {final_span!r}")
     edges = np.asarray(edges)
     results = []
     for number, start in enumerate(steps):
@@ -357,6 +359,8 @@ def main(argv=None):
     parser.add_argument("--skip", type=float, default=0.1e-6, help="tail: seconds after each step left out of the fit")
     parser.add_argument("--wait", type=float, default=4e-6, help="settle, tail: seconds after each step")
     parser.add_argument("--tolerance", type=float, default=0.02, help="settle, tail: percent")
+    parser.add_argument("--final", type=float, default=1e-6,
+                        help="settle: seconds before the next step, or the last edge, over which the final frequency is taken")
     args = parser.parse_args(argv)
     try:
         if args.measure == "duty":
@@ -390,7 +394,7 @@ def main(argv=None):
             steps, names = named_steps(args)
             time, value = load_wave(os.path.join(args.folder, args.wave))
             edges = rising_edges(time, value)
-            results = code_settling(edges, steps, args.wait, args.tolerance)
+            results = code_settling(edges, steps, args.wait, args.tolerance, final_span=args.final)
             ends = steps[1:] + [float(edges[-1])]
             for name, (error, settled, final), start, end in zip(names, results, steps, ends):
                 print(f"{name}_final_mhz = {final / 1e6:.5f}")

@@ -179,6 +179,38 @@ def test_settling_two_steps_in_order():
     assert abs(down[0]) < 0.005
 
 
+@pytest.mark.parametrize("f_after", [9.8e6, 9.4e6])
+def test_settling_slow_tail_with_long_final_span(f_after):
+    f_before, step, tau = 9.6e6, 1e-6, 1.5e-6
+    time, value = settling_square(f_before, f_after, step, tau, 13e-6)
+    edges = lo_measure.rising_edges(time, value)
+    [(error, settled, final)] = lo_measure.code_settling(edges, [step], 8e-6, 0.02, final_span=2e-6)
+    assert final == pytest.approx(f_after, rel=5e-5)
+    reach = tau * np.log(100 * abs(f_after - f_before) / f_after / 0.02)
+    assert settled == pytest.approx(reach, abs=0.3e-6)
+    assert abs(error) < 0.02
+    assert np.sign(error) == np.sign(f_before - f_after)
+
+
+def test_settling_final_span_must_be_positive():
+    time, value = settling_square(9.6e6, 9.7e6, 1e-6, 0.3e-6, 8e-6)
+    edges = lo_measure.rising_edges(time, value)
+    with pytest.raises(lo_measure.MeasureError, match="final span"):
+        lo_measure.code_settling(edges, [1e-6], 2e-6, 0.02, final_span=0)
+
+
+def test_settle_command_final_span(tmp_path, capsys):
+    time, value = settling_square(9.6e6, 9.8e6, 1e-6, 1.5e-6, 13e-6)
+    write_wave(tmp_path / "lo.txt", time[::2], value[::2])
+    arguments = ["settle", "--folder", str(tmp_path), "--steps", "1e-6", "--names", "up", "--wait", "8e-6"]
+    assert lo_measure.main(arguments + ["--final", "2e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["up_settle_us"]) == pytest.approx(1.5 * np.log(100 * 0.2 / 9.8 / 0.02), abs=0.3)
+    assert float(printed["up_final_mhz"]) == pytest.approx(9.8, rel=5e-5)
+    assert lo_measure.main(arguments + ["--final=-1e-6"]) == 1
+    assert lo_measure.main(arguments + ["--final", "5e-6"]) == 1
+
+
 def test_settling_short_wave_fails():
     time, value = settling_square(9.6e6, 9.7e6, 1e-6, 0.3e-6, 3e-6)
     edges = lo_measure.rising_edges(time, value)

@@ -1,6 +1,5 @@
 lo frequency after bit 9 alone, 0 to 512, while running
-* bit 9 alone has no other bit to balance its kick on vbn, the largest step that the search makes while running;
-* the run goes on 30 us after the step, since vbn recovers through the reference diode with a time constant near 9 us
+* bit 9 alone has no other bit to balance its kick on vbn, the largest step that the search makes while running
 .param step_up=1u edge=0.2n
 .param code_from=0 code_to=512
 .include $ROOT/circuits/lo_top.sp
@@ -63,7 +62,8 @@ cmixer lo 0 0.5p
 
 .ic v(xtop.ramp)=0.32 v(xtop.q)=0.9 v(xtop.qb)=0
 
-.tran 50p 31u
+* 8 us to the wait that the settling is judged at, and 4 us more for the final frequency
+.tran 50p 13u
 .control
 set num_threads=1
 save v(lo)

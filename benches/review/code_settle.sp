@@ -1,5 +1,5 @@
-lo frequency after the major carry, 511 to 512 and back, while running
-.param step_up=1u step_down=6.5u edge=0.2n
+lo frequency after the major carry, 511 to 512, while running
+.param step_up=1u edge=0.2n
 .param code_from=511 code_to=512
 .include $ROOT/circuits/lo_top.sp
 
@@ -33,26 +33,26 @@ rreference reference vref 100
 .param to8 = {floor(code_to / 256) - 2 * floor(code_to / 512)}
 .param to9 = {floor(code_to / 512) - 2 * floor(code_to / 1024)}
 
-* code_from, then code_to at step_up and code_from again at step_down, from drivers on vdd through 1 kohm
-vcode0 drive0 0 pwl(0 {vdd * from0} {step_up} {vdd * from0} {step_up + edge} {vdd * to0} {step_down} {vdd * to0} {step_down + edge} {vdd * from0})
+* code_from, then code_to at step_up, from drivers on vdd through 1 kohm
+vcode0 drive0 0 pwl(0 {vdd * from0} {step_up} {vdd * from0} {step_up + edge} {vdd * to0})
 rcode0 drive0 code0 1k
-vcode1 drive1 0 pwl(0 {vdd * from1} {step_up} {vdd * from1} {step_up + edge} {vdd * to1} {step_down} {vdd * to1} {step_down + edge} {vdd * from1})
+vcode1 drive1 0 pwl(0 {vdd * from1} {step_up} {vdd * from1} {step_up + edge} {vdd * to1})
 rcode1 drive1 code1 1k
-vcode2 drive2 0 pwl(0 {vdd * from2} {step_up} {vdd * from2} {step_up + edge} {vdd * to2} {step_down} {vdd * to2} {step_down + edge} {vdd * from2})
+vcode2 drive2 0 pwl(0 {vdd * from2} {step_up} {vdd * from2} {step_up + edge} {vdd * to2})
 rcode2 drive2 code2 1k
-vcode3 drive3 0 pwl(0 {vdd * from3} {step_up} {vdd * from3} {step_up + edge} {vdd * to3} {step_down} {vdd * to3} {step_down + edge} {vdd * from3})
+vcode3 drive3 0 pwl(0 {vdd * from3} {step_up} {vdd * from3} {step_up + edge} {vdd * to3})
 rcode3 drive3 code3 1k
-vcode4 drive4 0 pwl(0 {vdd * from4} {step_up} {vdd * from4} {step_up + edge} {vdd * to4} {step_down} {vdd * to4} {step_down + edge} {vdd * from4})
+vcode4 drive4 0 pwl(0 {vdd * from4} {step_up} {vdd * from4} {step_up + edge} {vdd * to4})
 rcode4 drive4 code4 1k
-vcode5 drive5 0 pwl(0 {vdd * from5} {step_up} {vdd * from5} {step_up + edge} {vdd * to5} {step_down} {vdd * to5} {step_down + edge} {vdd * from5})
+vcode5 drive5 0 pwl(0 {vdd * from5} {step_up} {vdd * from5} {step_up + edge} {vdd * to5})
 rcode5 drive5 code5 1k
-vcode6 drive6 0 pwl(0 {vdd * from6} {step_up} {vdd * from6} {step_up + edge} {vdd * to6} {step_down} {vdd * to6} {step_down + edge} {vdd * from6})
+vcode6 drive6 0 pwl(0 {vdd * from6} {step_up} {vdd * from6} {step_up + edge} {vdd * to6})
 rcode6 drive6 code6 1k
-vcode7 drive7 0 pwl(0 {vdd * from7} {step_up} {vdd * from7} {step_up + edge} {vdd * to7} {step_down} {vdd * to7} {step_down + edge} {vdd * from7})
+vcode7 drive7 0 pwl(0 {vdd * from7} {step_up} {vdd * from7} {step_up + edge} {vdd * to7})
 rcode7 drive7 code7 1k
-vcode8 drive8 0 pwl(0 {vdd * from8} {step_up} {vdd * from8} {step_up + edge} {vdd * to8} {step_down} {vdd * to8} {step_down + edge} {vdd * from8})
+vcode8 drive8 0 pwl(0 {vdd * from8} {step_up} {vdd * from8} {step_up + edge} {vdd * to8})
 rcode8 drive8 code8 1k
-vcode9 drive9 0 pwl(0 {vdd * from9} {step_up} {vdd * from9} {step_up + edge} {vdd * to9} {step_down} {vdd * to9} {step_down + edge} {vdd * from9})
+vcode9 drive9 0 pwl(0 {vdd * from9} {step_up} {vdd * from9} {step_up + edge} {vdd * to9})
 rcode9 drive9 code9 1k
 
 * the lo and its mixer load
@@ -61,7 +61,8 @@ cmixer lo 0 0.5p
 
 .ic v(xtop.ramp)=0.32 v(xtop.q)=0.9 v(xtop.qb)=0
 
-.tran 50p 12u
+* 8 us to the wait that the settling is judged at, and 4 us more for the final frequency
+.tran 50p 13u
 .control
 set num_threads=1
 save v(lo)

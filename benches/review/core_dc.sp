@@ -112,6 +112,11 @@ foreach pass 0 1
   echo "{$direction}_code0_ua = $&zero_ua"
   echo "{$direction}_code1023_ua = $&full_ua"
   echo "{$direction}_lsb_na = $&lsb_na"
+  if $pass = 0
+    set charge_512 = "$current_512"
+  else
+    set discharge_512 = "$current_512"
+  end
   let step = $current_16 - $current_15
   let error = (step - ($current_16 - $current_0 - (0 + $current_1 - $current_0 + $current_2 - $current_0 + $current_4 - $current_0 + $current_8 - $current_0))) / lsb
   let step = step / lsb
@@ -143,5 +148,9 @@ foreach pass 0 1
   echo "{$direction}_step_512_lsb = $&step"
   echo "{$direction}_superposition_512_lsb = $&error"
 end
+
+* the net discharge current over the charge current at code 512; the duty cycle follows it
+let net_ratio_pct = 100 * ($discharge_512 / $charge_512 - 1)
+echo "net_ratio_pct = $&net_ratio_pct"
 .endc
 .end
