@@ -1,6 +1,6 @@
 .subckt lo_bias vbn vcn vbp vdd vss
-* 10 uA from the core reference, cascoded
-* same geometry as the core's reference diode
+* 10.3 uA from the core reference, cascoded
+* a 40 um copy of the core's 39 um reference diode
 xmirror drain vbn vss vss sg13_lv_nmos w=40u l=34u
 xcascode vbp vcn drain vss sg13_lv_nmos w=10u l=1u
 * diode for the tail of lo_comp_low

@@ -1,6 +1,6 @@
 .subckt lo_comp_high inp inn out vbn vloop vdd vss
 * tail, eight reference units
-* same geometry as the core's reference diode, 10 uA each; the current keeps the larger devices fast
+* copies of the core's reference diode at 40 um, 10.3 uA each; the current keeps the larger devices fast
 xtail1 tail vbn vss vss sg13_lv_nmos w=40u l=34u
 xtail2 tail vbn vss vss sg13_lv_nmos w=40u l=34u
 xtail3 tail vbn vss vss sg13_lv_nmos w=40u l=34u

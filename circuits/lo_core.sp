@@ -1,7 +1,8 @@
 .subckt lo_core iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 chg chgb ramp vbn vcn vdd vss sum pgate mirror_drain discharge_gate
 
 * reference diode under a stacked cascode diode; both bias gates follow iref only
-xreference vbn vbn vss vss sg13_lv_nmos w=40u l=34u
+* 39 um wide, so that each 40 um copy in the comparators and lo_bias carries 10.3 ua and code 512 sits near 9.4 mhz at tt
+xreference vbn vbn vss vss sg13_lv_nmos w=39u l=34u
 xreference_cascode iref vcn vbn vss sg13_lv_nmos w=20u l=0.5u
 * gate line from iref; carries no dc current
 xgate_resistor iref vcn vss rppd w=1u l=4u

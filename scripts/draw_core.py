@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # a schematic device of several fingers is listed here once for each finger
 UNIT = ("10u", "84u")
 DEVICES = """
-reference        nmos  40u    34u   vbn            vbn            vss
+reference        nmos  39u    34u   vbn            vbn            vss
 reference_cascode nmos 20u    0.5u  iref           vcn            vbn
 gate_resistor    rppd  1u     4u    iref           vcn
 bias_sink        nmos  40u    34u   vcp            vbn            vss
