@@ -8,11 +8,12 @@ xreference_cascode iref vcn vbn vss sg13_lv_nmos w=20u l=0.5u
 xgate_resistor iref vcn vss rppd w=1u l=4u
 
 * pmos cascode bias
-* the resistor sets the pmos sources' drain voltage, about 0.17 V at slow and 0.2 V at fast, just above saturation;
-* more would squeeze the charge cascode at the ramp top at 1.08 V
+* the resistor lowers the cascode gates by its drop, about 27 mV, which flattens the ramp current over supply;
+* a longer one squeezes the charge cascode over the ramp's top and overshoot at 1.08 V, and the LO's
+* pushing then grows by about 0.13 %/V for each 10 um (design note on the PMOS stacks' headroom)
 xbias_sink vcp vbn vss vss sg13_lv_nmos w=40u l=34u
 xbias_diode bias_top bias_top vdd vdd sg13_lv_pmos w=1u l=0.3u
-xbias_resistor bias_top vcp vss rppd w=1u l=30u
+xbias_resistor bias_top vcp vss rppd w=1u l=10u
 
 * base source
 xbase base_drain vbn vss vss sg13_lv_nmos w=232u l=34u ng=2

@@ -36,6 +36,12 @@ FIT_SETTLED = 1e-6
 # microseconds; the run then starts again from the next of these ramp levels
 RAMP_STARTS_V = ("0.32", "0.34", "0.36")
 
+# the ramp deck's 1.6 us holds eleven rises down to about 7.2 MHz; code 0 falls to 6.5 MHz at slow,
+# so the low codes run longer
+RAMP_STOP = "1.6u"
+LOW_CODE_STOP = "2.2u"
+LOW_CODE_LIMIT = 256
+
 # time constant of the LO frequency's tail after a code step, from code_jump (whole LO, extracted core,
 # code 0 to 512) at fast, the slowest of the corners run (design note on code settling, Results); the
 # model lets the whole step follow it, which is slower than the transistors, whose tail holds 0.5 %
@@ -315,8 +321,10 @@ def run_ramp(root, folder, code, replacements=None):
         changes = dict(replacements or {})
         changes[".param code=256"] = f".param code={code}"
         changes[".ic v(xtop.ramp)=0.32"] = f".ic v(xtop.ramp)={start}"
+        if code < LOW_CODE_LIMIT:
+            changes[f".tran 100p {RAMP_STOP}"] = f".tran 100p {LOW_CODE_STOP}"
         probe = dict(changes)
-        probe[".tran 100p 1.6u"] = ".tran 100p 1n"
+        probe[f".tran 100p {RAMP_STOP}"] = ".tran 100p 1n"
         probe["save v(lo) v(xtop.ramp)\nrun\n"] = "save v(lo)\nrun\nquit\n"
         try:
             run_deck(RAMP_DECK, root, folder, probe, name=f"probe_{code}_{start}.sp", clean_start=True)

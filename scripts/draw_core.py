@@ -16,7 +16,7 @@ reference_cascode nmos 20u    0.5u  iref           vcn            vbn
 gate_resistor    rppd  1u     4u    iref           vcn
 bias_sink        nmos  40u    34u   vcp            vbn            vss
 bias_diode       pmos  1u     0.3u  bias_top       bias_top       vdd
-bias_resistor    rppd  1u     30u   bias_top       vcp
+bias_resistor    rppd  1u     10u   bias_top       vcp
 base1            nmos  116u   34u   base_drain     vbn            vss
 base2            nmos  116u   34u   base_drain     vbn            vss
 base_cascode     nmos  60u    2u    sum            vcn            base_drain
