@@ -5,7 +5,7 @@ lo duty cycle at code 512
 
 .ic v(xtop.ramp)=0.32 v(xtop.q)=0.9 v(xtop.qb)=0
 
-.tran 50p 1.5u
+.tran 50p 1.1u
 .control
 set num_threads=1
 save v(lo)

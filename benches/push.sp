@@ -5,18 +5,18 @@ lo pushing at code 512 over 1.08 to 1.32 V
 
 .ic v(xtop.ramp)=0.32 v(xtop.q)=0.9 v(xtop.qb)=0
 
-.tran 50p 3.0u
+.tran 50p 2.0u
 .control
 set num_threads=1
 save v(lo)
 
-* one run a supply, 12 periods after 9 so that vloop has settled
+* one run a supply, 12 periods after 3; vloop has settled by then (design note on bench lengths)
 foreach supply 1.08 1.2 1.32
   alterparam vdd=$supply
   reset
   run
-  meas tran edge_first when v(lo)=0.5 rise=10
-  meas tran edge_last when v(lo)=0.5 rise=22
+  meas tran edge_first when v(lo)=0.5 rise=4
+  meas tran edge_last when v(lo)=0.5 rise=16
   let freq = 12/(edge_last - edge_first)/1e6
   echo "supply $supply V: $&freq MHz"
   set freq_$supply = "$&freq"

@@ -39,7 +39,7 @@ RAMP_STARTS_V = ("0.32", "0.34", "0.36")
 # the ramp deck's 1.6 us holds eleven rises down to about 7.2 MHz; code 0 falls to 6.5 MHz at slow,
 # so the low codes run longer
 RAMP_STOP = "1.6u"
-LOW_CODE_STOP = "2.2u"
+LOW_CODE_STOP = "2.0u"
 LOW_CODE_LIMIT = 256
 
 # time constant of the LO frequency's tail after a code step, from code_jump (whole LO, extracted core,

@@ -12,25 +12,25 @@ The fine bits lost their dumps, which saves four MOS devices for the cascodes. A
 
 ## Results
 
-Extracted core, core_dc: superposition error at each carry 2^b − 1 to 2^b (the DC step against the step that the bits measured alone against code 0 predict), in LSB, charge / discharge:
+Extracted core with the 10 µm PMOS cascode bias (design note on the PMOS stacks' headroom), core_dc at each corner: superposition error at each carry 2^b − 1 to 2^b (the DC step against the step that the bits measured alone against code 0 predict), in LSB, charge / discharge:
 
 | Carry | tt | slow | fast |
 |---|---|---|---|
-| 15 to 16 | 0.07 / 0.07 | 0.05 / 0.07 | −0.03 / −0.02 |
-| 31 to 32 | 0.15 / 0.16 | 0.12 / 0.15 | 0.05 / 0.06 |
-| 63 to 64 | 0.16 / 0.17 | 0.12 / 0.15 | 0.05 / 0.06 |
-| 127 to 128 | 0.17 / 0.18 | 0.12 / 0.16 | 0.05 / 0.08 |
-| 255 to 256 | 0.18 / 0.22 | 0.12 / 0.20 | 0.06 / 0.13 |
-| 511 to 512 | 0.20 / 0.38 | 0.15 / 0.36 | 0.08 / 0.39 |
+| 15 to 16 | 0.05 / 0.05 | 0.05 / 0.05 | −0.02 / −0.02 |
+| 31 to 32 | 0.13 / 0.15 | 0.13 / 0.12 | 0.07 / 0.06 |
+| 63 to 64 | 0.13 / 0.15 | 0.13 / 0.11 | 0.07 / 0.07 |
+| 127 to 128 | 0.13 / 0.16 | 0.14 / 0.11 | 0.08 / 0.08 |
+| 255 to 256 | 0.14 / 0.19 | 0.16 / 0.13 | 0.08 / 0.14 |
+| 511 to 512 | 0.19 / 0.33 | 0.30 / 0.21 | 0.12 / 0.40 |
 
-The carry steps themselves are 0.68 to 0.87 LSB at tt, 0.77 to 1.27 LSB at slow and 0.41 to 0.67 LSB at fast (charge; discharge within 0.01 LSB of them).
+The carry steps themselves are 0.68 to 0.87 LSB at tt, 0.78 to 1.26 LSB at slow and 0.41 to 0.67 LSB at fast (charge; discharge within 0.01 LSB of them).
 
 Ramp-averaged current over 1.08 to 1.32 V, in percent, charge / discharge (budget 0.05 %):
 
 | Code | tt | slow | fast |
 |---|---|---|---|
-| 0 | 0.021 / −0.026 | 0.018 / −0.029 | 0.037 / −0.041 |
-| 512 | 0.029 / −0.029 | 0.026 / −0.031 | 0.045 / −0.051 |
-| 1023 | 0.046 / −0.030 | 0.041 / −0.028 | 0.070 / −0.059 |
+| 0 | +0.020 / −0.024 | +0.020 / −0.031 | +0.030 / −0.033 |
+| 512 | +0.039 / −0.035 | +0.041 / −0.042 | +0.049 / −0.049 |
+| 1023 | +0.074 / −0.047 | +0.079 / −0.054 | +0.087 / −0.063 |
 
-At fast the budget is missed at code 1023 in both directions and, by 0.001 %, at code 512 discharging; the design note on the PMOS stacks' headroom gives the cause and the attempts.
+The budget is met at codes 0 and 512 and missed at code 1023 at every corner, charging, and at slow and fast discharging; the design note on the PMOS stacks' headroom gives the cause, the attempts and why the bias was chosen by the pushing. The row is listed in signoff/pending.
