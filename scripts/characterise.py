@@ -60,22 +60,36 @@ class CharacterisationError(Exception):
 
 
 def open_top(text):
-    """lo_top with the ramp, the steering lines, vloop and the comparator outputs brought out as ports.
+    """lo_top with the ramp, the steering lines, vloop, the comparator outputs and their ramp input brought out.
 
     The latch's outputs are cut from chg and chgb, so a bench can hold the steering while it holds the
-    ramp. Every instance keeps its place, so a mismatch sample draws the same devices as in lo_top.
+    ramp. The comparators' ramp inputs become the port sense, which the DC deck ties to the ramp for the
+    trip points and holds still for the currents. Every instance keeps its place, so a mismatch sample
+    draws the same devices as in lo_top.
     """
     lines = text.splitlines()
-    header = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+lo_top\s", line, re.I)]
-    latch = [index for index, line in enumerate(lines) if re.match(r"xlatch\s", line, re.I)]
-    if len(header) != 1 or len(latch) != 1:
-        raise CharacterisationError("lo_top needs one .subckt line and one xlatch instance")
-    lines[header[0]] = lines[header[0]].replace("lo_top", "lo_top_open", 1) + " ramp chg chgb vloop s r"
-    fields = lines[latch[0]].split()
+
+    def only(pattern):
+        found = [index for index, line in enumerate(lines) if re.match(pattern, line, re.I)]
+        if len(found) != 1:
+            raise CharacterisationError(f"lo_top needs one line matching {pattern!r}, found {len(found)}")
+        return found[0]
+
+    header, latch = only(r"\.subckt\s+lo_top\s"), only(r"xlatch\s")
+    lines[header] = lines[header].replace("lo_top", "lo_top_open", 1) + " ramp chg chgb vloop s r sense"
+    fields = lines[latch].split()
     if len(fields) != 10 or fields[5:7] != ["chg", "chgb"]:
-        raise CharacterisationError(f"unexpected latch instance: {lines[latch[0]]}")
+        raise CharacterisationError(f"unexpected latch instance: {lines[latch]}")
     fields[5:7] = ["latch_chg", "latch_chgb"]
-    lines[latch[0]] = " ".join(fields)
+    lines[latch] = " ".join(fields)
+    # lo_comp_high takes the ramp on inp, lo_comp_low on inn
+    for pattern, pin in ((r"xhigh\s", 1), (r"xlow\s", 2)):
+        index = only(pattern)
+        fields = lines[index].split()
+        if len(fields) != 9 or fields[pin] != "ramp":
+            raise CharacterisationError(f"unexpected comparator instance: {lines[index]}")
+        fields[pin] = "sense"
+        lines[index] = " ".join(fields)
     return "\n".join(lines) + "\n"
 
 

@@ -12,6 +12,8 @@ from synthetic_lo import TRIPS, Circuit, nominal_weights  # noqa: E402
 
 TOP = """.subckt lo_top iref vref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 lo vdd vss
 xcore iref code0 chg chgb ramp vbn vdd vss lo_core
+xhigh ramp vh r vbn vloop vdd vss lo_comp_high
+xlow vl ramp s vbp vloop vdd vss lo_comp_low
 xlatch s r q qb chg chgb vloop vss lo_latch
 cwire_chg chg vss 20f
 .ends
@@ -20,15 +22,25 @@ cwire_chg chg vss 20f
 
 def test_open_top_brings_out_the_ramp_and_cuts_the_latch():
     text = characterise.open_top(TOP)
-    assert text.splitlines()[0].endswith("lo vdd vss ramp chg chgb vloop s r")
+    assert text.splitlines()[0].endswith("lo vdd vss ramp chg chgb vloop s r sense")
     assert ".subckt lo_top_open " in text
     assert "xlatch s r q qb latch_chg latch_chgb vloop vss lo_latch" in text
     assert "xcore iref code0 chg chgb ramp" in text
+    assert "xhigh sense vh r vbn vloop vdd vss lo_comp_high" in text
+    assert "xlow vl sense s vbp vloop vdd vss lo_comp_low" in text
+    assert "cwire_chg chg vss 20f" in text
 
 
 def test_open_top_needs_one_latch():
     with pytest.raises(characterise.CharacterisationError):
         characterise.open_top(TOP.replace("xlatch", "xother"))
+
+
+def test_open_top_needs_the_ramp_on_each_comparator():
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.open_top(TOP.replace("xhigh ramp vh", "xhigh vh ramp"))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.open_top(TOP.replace("xlow vl ramp", "xlow ramp vl"))
 
 
 def test_known_parameters():

@@ -39,7 +39,12 @@ rchgb chgb_drive chgb 1k
 * ramp held by the bench
 vramp ramp 0 0.55
 
-xtop iref vref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 lo vdd 0 ramp chg chgb vloop s r lo_top_open
+* the comparators' ramp inputs follow the ramp for the trip points, and are held at the ramp's middle
+* for the currents, since a comparator crossing its trip point inside a sweep costs each point a fresh
+* operating point; their inputs are gates, so the ramp current does not depend on them
+esense sense_follow 0 ramp 0 1
+vsense sense sense_follow 0
+xtop iref vref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 lo vdd 0 ramp chg chgb vloop s r sense lo_top_open
 cmixer lo 0 0.5p
 
 .control
@@ -85,6 +90,9 @@ echo "window_low_v = $window_low"
 echo "window_high_v = $window_high"
 
 * mean inverse current over the ramp at each code, charging then discharging
+alter esense gain = 0
+let middle = ($low + $high) / 2
+alter vsense dc = $&middle
 * the characterisation replaces the codes and the window's code with its own
 set codes = ( 0 512 )
 set window_code = 128

@@ -20,16 +20,16 @@ Each analog block is one hand-written SPICE subcircuit in `circuits/`. `lo_top` 
 
 | Cell | Contents | Ports |
 |---|---|---|
-| lo_core | the drawn core: cascoded reference diode, base source, 10-bit array of coarse units with one switch and one dump a bit behind one shared cascode, a cap_cmim from each coarse code line to vbn, fine bits of coarse units through a PMOS turn-around, 4:1 PMOS sum mirror, always-on charge source, steered discharge source of twice the current, 2 pF cap_cmim in four parts | iref, code0..code9, chg, chgb, ramp, vbn, vcn, vdd, vss, sum, pgate, mirror_drain |
-| lo_sum_amp | five-transistor amplifier with a Miller capacitor that holds lo_core's sum node at the mirror drain by driving the PMOS gate line; kept apart from the drawn core because it needs no matching with the array, and simulated as its schematic | sum, mirror_drain, drive, pgate, vbn, vdd, vss |
-| lo_ladder | rppd ladder on VREF with a cap_cmim on each tap | vref, vh, vl, vss |
+| lo_core | the drawn core: cascoded reference diode, base source, 10-bit array of coarse units in which bits 5 to 9 have a cascode each and bit 4 and the fine bits share one, a switch and a dump for each coarse bit, fine bits of coarse units through a PMOS turn-around, 4:1 PMOS sum mirror, always-on charge source, cascoded discharge diode whose drain lo_sum_amp holds at the ladder's level tap, steered discharge source of twice the current, 2 pF cap_cmim in four parts | iref, code0..code9, chg, chgb, ramp, vbn, vcn, vdd, vss, sum, pgate, mirror_drain, discharge_gate |
+| lo_sum_amp | two amplifiers with Miller capacitors: one holds lo_core's sum node at the level tap by driving the PMOS gate line, the other holds the mirror drain at the same tap by driving the discharge diode's gate; kept apart from the drawn core because they need no matching with the array, and simulated as their schematic | sum, mirror_drain, level, drive, pgate, hold, discharge_gate, vbn, vdd, vss |
+| lo_ladder | rppd ladder on VREF with a cap_cmim on each tap: vh 0.8 V, vl 0.3 V and level 0.55 V | vref, vh, vl, level, vss |
 | lo_comp_high | NMOS pair, cross-coupled PMOS load, output stage on vdd, two inverters on vloop | inp, inn, out, vbn, vloop, vdd, vss |
 | lo_comp_low | PMOS pair in weak inversion, cross-coupled NMOS load, output stage and two inverters on vloop | inp, inn, out, vbp, vloop, vdd, vss |
 | lo_bias | tail bias of lo_comp_low, mirrored from vbn | vbn, vcn, vbp, vdd, vss |
 | lo_latch | NOR SR latch and the chg and chgb drivers, on vloop | s, r, q, qb, chg, chgb, vloop, vss |
 | lo_reg | regulator for vloop (0.9 V from VREF), PMOS pass device, 39 pF of cap_cmim decoupling; the divider tap (feedback) and the amplifier gate (sense) are separate ports that lo_top joins | vref, vbn, vloop, feedback, sense, vdd, vss |
 | lo_buffer | inverter chain on an RC-filtered rail (6 kΩ rppd, 73 pF cap_cmim), driving the 0.5 pF mixer port | in, lo, vdd, vss |
-| lo_cal (`rtl/lo_cal.sv`) | calibration logic in SystemVerilog: a 3-bit Gray counter on lo, a two-flip-flop synchroniser into clk_ref, 2048-cycle windows and a successive-approximation search with a final choice of c or c + 1 | clk_ref, rst_n, lo, start, target[12:0], code[9:0], busy, done, at_limit, lo_dead |
+| lo_cal (`rtl/lo_cal.sv`) | calibration logic in SystemVerilog: a 3-bit Gray counter on lo, a two-flip-flop synchroniser into clk_ref, 2048-cycle windows, a successive-approximation search with a final choice of c or c + 1, and a dead-LO test on each window | clk_ref, rst_n, lo, start, target[12:0], code[9:0], busy, done, at_limit, lo_dead |
 | lo_model (`model/lo_model.sv`) | real-number SystemVerilog model of lo_top for the logic benches and the calibration bench | enable, code[9:0], lo |
 
 The comparator outputs are high when v(inp) > v(inn). In lo_top, lo_comp_low compares vl with the ramp and sets the latch (charge), and lo_comp_high compares the ramp with vh and resets it (discharge).
@@ -100,19 +100,19 @@ The benches are plain ngspice decks on lo_top in `benches/`. The supply comes th
 | osc | freq_mhz | code 512, 20 periods after the first four, once vloop has settled |
 | startup | time_us | supply, IREF and VREF ramp up in 1 µs; time to the end of the first LO swing from below 20 % to above 80 % of vdd, in a 12 µs run |
 | trim | freq_code0_mhz, freq_code1023_mhz, mos_count | 8 periods after three at each code; the MOS count of the netlist that ran, fingers counted |
-| push | pushing_pct_per_v | code 512 at 1.08, 1.2 and 1.32 V at the corner's process and temperature, largest \|Δf\|/f/ΔV of the two steps, 12 periods after nine |
+| push | pushing_pct_per_v | code 512 at 1.08, 1.2 and 1.32 V at the corner's process and temperature, largest \|Δf\|/f/ΔV of the two steps, 12 periods after three |
 | ripple | spur_dbc | 20 mV of 2 MHz on the supply, spectrum of lo over 0.5 to 4.5 µs, largest line other than the carrier and its harmonics |
-| duty | duty_pct | code 512, mean over 5 periods after 0.3 µs, under mismatch; the 1.5 µs run covers down to 6 MHz |
+| duty | duty_pct | code 512, mean over 5 periods after 0.3 µs, under mismatch; the 1.1 µs run covers down to 7.5 MHz |
 | idd | current_ua | mean supply current over 5 periods of a transient, including IREF |
 | noise | pn_10k_dbc_hz | estimate, a command bench: a transient of the whole LO gives f0 and the ramp slope before each threshold; `.noise` of each comparator at its trip point from a DC sweep, referred to jitter through its own slope |
 | stab | phase_margin_deg | loop gain of lo_reg at no load, the mean and the peak load, broken between the divider tap and the amplifier gate; printed only when all three loads cross 0 dB |
 | core_stab | phase_margin_deg | loop gain of the sum-node loop (lo_sum_amp and lo_core) at codes 0 and 1023, broken between the amplifier output and the PMOS gate line, from a voltage and a current injection |
-
-| model | error_pct | a command bench: the characterisation (below), then the model in Icarus at code 768 against a transistor transient at code 768, where the model was not fitted |
+| model | error_pct | a command bench: the characterisation (below), then the model in Icarus against transistor transients at codes 0, 512, 768 and 1023, where the model was not fitted; the worst, with each code's error printed beside it |
 | cal | residual_khz | a command bench: the characterisation, then lo_cal and the model in Icarus for 60 targets evenly spread over the band with both edges and the middles of the ten widest gaps between neighbouring code frequencies of that corner and sample; the worst \|f − target\| |
+| carry | dnl_lsb, carry_error_lsb | a command bench of DC runs only: the characterisation's DC deck, the model's code-to-code step farthest from one LSB over all 1023 steps, and the model's step against the transistors' DC step at the carries 383/384, 639/640, 767/768 and 895/896, which the model was not fitted at |
 | logic | failures, unknown_outputs | lo_cal's self-checking bench around the model and its reset test, in Icarus, at no corner |
 | flow | route_violations, derate_pct, setup and hold slack at slow and fast | lo_cal through the stock OpenROAD flow, then OpenSTA one corner at a time with a 5 % derate, at no corner |
 
-The characterisation (`scripts/characterise.py`) writes the model's parameters at the run's corner and seed, on the netlist that signoff gives the run: DC sweeps of lo_top with the ramp and the steering held give the comparators' trip points and each bit's current in both directions, and one transient at code 256 gives C·ΔV and the loop delay. Each bench that needs the parameters runs it itself. `doc/lo_cal.md` describes lo_cal, the model and the logic benches, and `doc/lo_cal_flow.md` the flow.
+The characterisation (`scripts/characterise.py`) writes the model's parameters at the run's corner and seed, on the netlist that signoff gives the run: DC sweeps of lo_top with the ramp and the steering held give the comparators' trip points and, in both directions, the current at code 0, at each bit alone, at each carry pair 2^b − 1 and 2^b and at three totals above bit 9, from which each direction's current is fitted as a function of the array total; two transients at codes 128 and 960 give C·ΔV, the overshoot and the loop delay. Each bench that needs the parameters runs it itself. `doc/lo_cal.md` describes lo_cal, the model and the logic benches, and `doc/lo_cal_flow.md` the flow.
 
 `signoff/lo_core.toml` judges the drawn core alone: DRC, LVS, its extraction and the row core_trim_ratio (ramp current at code 1023 over code 0, at least 1.65, from the DC bench core_range). The block runs of the design review and their results are in `doc/design_review.rst`, the ports and characteristics in `doc/datasheet.md`, and each design failure met so far, with its cause and fix, in `doc/notes/`.
