@@ -36,10 +36,10 @@ FIT_SETTLED = 1e-6
 # microseconds; the run then starts again from the next of these ramp levels
 RAMP_STARTS_V = ("0.32", "0.34", "0.36")
 
-# the ramp deck's 1.6 us holds eleven rises down to about 7.2 MHz; code 0 falls to 6.5 MHz at slow,
-# so the low codes run longer
-RAMP_STOP = "1.6u"
-LOW_CODE_STOP = "2.0u"
+# the ramp deck's 1.2 us holds eight rises down to about 6.4 MHz; code 0 runs at 6.75 MHz at slow,
+# too near that under mismatch, so the codes below 256 run 1.4 us
+RAMP_STOP = "1.2u"
+LOW_CODE_STOP = "1.4u"
 LOW_CODE_LIMIT = 256
 
 # time constant of the LO frequency's tail after a code step, from code_jump (whole LO, extracted core,

@@ -5,16 +5,16 @@ lo period and ramp window times at one code
 
 .ic v(xtop.ramp)=0.32 v(xtop.q)=0.9 v(xtop.qb)=0
 
-.tran 100p 1.6u
+.tran 100p 1.2u
 .control
 set num_threads=1
 save v(lo) v(xtop.ramp)
 run
 
-* four periods after seven, once vloop has settled
+* four periods after three; the periods have settled by then (design note on bench lengths)
 meas tran edge_start when v(lo)=0.5 rise=1
-meas tran edge_first when v(lo)=0.5 rise=7
-meas tran edge_last when v(lo)=0.5 rise=11
+meas tran edge_first when v(lo)=0.5 rise=4
+meas tran edge_last when v(lo)=0.5 rise=8
 
 * ramp time across the window, each way; the characterisation sets its ends from the trip points
 set window_low = 0.45
