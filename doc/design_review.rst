@@ -118,7 +118,7 @@ Nine repairs came from reading the first circuit's netlists, benches and notes a
      - core_dc (schematic): steps 15/16, 255/256 and 511/512 of 0.61, 0.67 and 0.70 LSB at tt, 0.64, 0.84 and 0.91 at slow, 0.57, 0.81 and 0.88 at fast; 0.36 to 1.14 LSB over the six seeds at tt
    * - Code settling: after bit 9 switched, the ramp current was 9 to 13 % off 1.6 µs later, because the units of an off bit left saturation and their channel charge kicked vbn, which only the 10 µA diode drives.
      - high
-     - An off bit dumps its current to vdd through a small PMOS, so its units stay saturated; a cap_cmim from each coarse code line returns the drains' overlap charge to vbn. The drawn core's drain wiring couples more charge into vbn than the cap_cmim return, and is not fixed yet (design note Drain wiring of the drawn array kicks vbn). Waits for lo_cal: 32 µs after a code change, 100 µs after the first LO edges (design note on code settling).
+     - An off bit dumps its current to vdd through a small PMOS, so its units stay saturated; a cap_cmim from each coarse code line returns the drains' overlap charge to vbn. The drawn core's drain wiring couples more charge into vbn than the cap_cmim return, and is not fixed yet (design note Drain wiring of the drawn array kicks vbn). Waits for lo_cal: 32 µs after a code change, 100 µs after the first LO edges (design note Ramp current settles slowly after a code change).
      - code_jump (whole LO, extracted core, 0 to 512): 0.28 and 0.27 % off at 4 µs, within 0.02 % 21.3 and 27.2 µs after the step, time constant 6.54 and 8.86 µs at tt and fast. core_step (extracted core, lo_comp_high and lo_bias on vbn): 0 to 512 within 0.02 % 17.5 to 24.8 µs after the step; power-up to 0.02 % in 43.7 to 71.6 µs. code_settle (whole LO, extracted core, tt): 0.0019 % off 4 µs after 511 to 512
    * - Sum-node loop: the amplifier that holds lo_core's sum node had no stability or start-up run.
      - high
@@ -144,6 +144,68 @@ Nine repairs came from reading the first circuit's netlists, benches and notes a
      - medium
      - Both decouplings are cap_cmim of the same value (design note MOS decoupling lost its effect at the LO's edges).
      - rail_dip (whole LO, schematic, tt): with the kit's non-quasi-static MOS model vloop dipped 28.4 mV at a turn-around and the buffer rail 67 mV; with cap_cmim 9.7 and 5.8 mV
+
+Review of the drawn core, the model and the calibration
+--------------------------------------------------------
+
+A reading of the drawn core, the model and lo_cal against a clean-clone CI run and its own parameter files and operating points gave the repairs below. "CI" is the run that the README's results name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run that shows it
+   * - CI failed on a clean clone: the two planted faults that build with ``make layout`` run side by side, and the kit's PCell library writes a preprocessed module into the temporary folder and deletes it after loading, so one build stopped with FileNotFoundError and the faults check errored.
+     - critical
+     - Each layout build gets a temporary folder of its own under ``build/tmp``; every Python step runs in a virtual environment under ``build/`` that ``make setup`` makes, since the system Python may refuse pip.
+     - ``tests/test_layout_build.py``: six pairs of ``make layout`` at once in copies that share one TMPDIR (the earlier recipe fails it); .ci/run on a clean clone (CI)
+   * - The model added bit currents measured alone, while the discharge side compresses as the array total grows, so its 511 to 512 step was −9.5 to −23.9 kHz where whole-LO transients step +3.2 to +4.0 kHz; a real gap of 20 to 30 kHz at a carry would read as an overlap, and the bit-8 fault was caught in two of six samples at slow.
+     - critical
+     - Each direction's current is the base current times a polynomial in the array total, with each bit's weight taken from its own carry pair (design note The model summed bits measured alone); a command bench of DC runs (carry) gives the rows model_dnl and model_carries, and the bit-8 fault is aimed at model_dnl.
+     - carry (CI): model_dnl {dnl}; model_carries {carries}; the bit-8 fault caught by model_dnl (CI faults check)
+   * - model_agreement judged code 768 alone, where bits 0 to 7 are off, and passed because two errors cancelled (1.20 % from the delay fitted at code 256, pulled back to 0.88 % by the summed bits).
+     - high
+     - The delay's part that goes as 1/slope enters as an overshoot beside the swing, fitted from a second transient (codes 128 and 960); error_pct is the worst of transistor transients at codes 0, 512, 768 and 1023, with each code's error printed (design note The model's loop delay is fitted at one ramp slope).
+     - model (CI): {agreement}
+   * - The mirror drain sat at I·12 kΩ above the discharge diode and moved from 0.61 to 0.81 V over the codes at slow; the sum node followed, the PMOS cascodes kept 0.19 to 0.36 V, and the ramp-averaged currents moved −1.17 and +1.68 % over supply at code 1023.
+     - high
+     - lo_sum_amp holds the sum node and the mirror drain at the ladder's 0.55 V level tap, the second through a hold amplifier on the cascoded discharge diode's gate; bits 5 to 9 have a cascode each; the PMOS cascode bias has a 10 µm rppd under its diode, the length chosen by the LO's pushing (design notes Mirror drain followed the current, Mirror-drain loop margin of 5.5° at fast, Unit drains moved with the code, and PMOS stacks short of their saturation margins).
+     - core_dc (extracted core, every corner): current over supply within 0.05 % at codes 0 and 512, +0.074 to +0.087 % and −0.047 to −0.063 % at code 1023 (open, signoff/pending); superposition at each carry 15/16 to 511/512 within 0.40 LSB. push (CI): {push}
+   * - Duty at 3σ: six slow samples followed the discharge-to-charge ratio of the same seeds (σ 2.55 %), so the 3σ duty was 46.9 % while every sample passed.
+     - high
+     - Charge and mirror sources of 40 µm² each, discharge diode and sources of 160 µm², sources just above their knee (design note Duty cycle at 3σ).
+     - duty (CI): {duty}; ``make duty-mismatch`` (30 seeds, extracted core): {duty30}
+   * - lo_cal: a start held high through a reset started a calibration at every release; an LO that stopped 200 µs into the last window ended with done, lo_dead low and code 511.
+     - high
+     - The start synchroniser leaves reset high, so start must be seen low first; DECIDE sets lo_dead when no LO edge came in the cycle after a window or a window counted less than half of the window before it.
+     - logic (CI): failures 0, unknown outputs 0, with start held through reset, start during a search, and the LO stopping in windows 0, 5, 10 and 11 and for 300 µs
+   * - The logic benches allowed 10 kHz against a 4.4 to 4.9 kHz step, so a lo_cal that always kept c, or the farther of c and c + 1, passed every case.
+     - medium
+     - Each result is held to the nearer of the two codes that bracket the target in the model's own table, with a one-count tie zone; targets sit at 0.3, 0.7 and 0.9 of a step and on whole counts.
+     - logic (CI); the planted fault lo_cal_farther_code is caught by logic_bench (CI faults check)
+   * - vbn recovered only through the 10 µA diode: after a code step the drain wiring left a 0.5 % tail (τ 6.5 to 8.9 µs, so lo_cal waited 32 µs), and after a 0.24 V supply step the first period was 0.19 to 0.78 % off.
+     - high
+     - Bits 5 to 9 behind cascodes of their own, so their unit drains no longer move with the code, and the drain tracks kept off the gate lines in the layout; lo_cal's wait after a code change follows the measured settling (design note Ramp current settles slowly after a code change).
+     - {settle}
+   * - The frequency at code 512 falls 2.7 % from −40 to 125 °C at tt, carried by the loop delay.
+     - medium
+     - Open: the tracking mode is to follow it.
+     - —
+   * - CI time: the rows took 1412 s and the faults 2833 s on a clean clone, with push and the model bench on the critical path and the bit-8 fault rerunning eighteen cal runs.
+     - medium
+     - The bit-8 fault reruns the carry bench; push, duty and the model's ramp transients are shorter where the figure moved by less than a tenth of its margin (design note Benches too short for the slowest LO); the characterisation's current sweeps hold the comparators still, which spares a fresh operating point at most points.
+     - {ci}
+   * - With a 30 µm rppd under the PMOS bias diode, which met the current budget best, the charge cascode entered triode over the ramp's top and overshoot at 1.08 V, and push read 1.09, 0.69 and 1.14 %/V at tt, slow and fast.
+     - high
+     - 10 µm, chosen from push at 0, 10, 20 and 30 µm (design note PMOS stacks short of their saturation margins).
+     - push (CI): {push}
+   * - At slow, sample 3, two of the characterisation's current sweeps aborted at the upper trip point, where a comparator sat at its full gain, and the cal run gave no value.
+     - high
+     - The comparators' ramp inputs are held at the ramp's middle during the current sweeps (design note One DC sweep for every code and ramp level).
+     - cal (CI): every one of the 18 runs gave a value; the sample that failed runs through on the earlier circuit as well
 
 Crossings
 ---------

@@ -13,7 +13,7 @@ CHECK_CARRIES = ((383, 384), (639, 640), (767, 768), (895, 896))
 # The bench runs no transient, so C, the overshoot and the delay are those of the model bench at tt on
 # the extracted core. Steps in LSB of the mean step hardly depend on them: the bench also prints its
 # figures with no overshoot and no delay, which moves them by less than a tenth of their margins.
-FIXED = {"cap_f": 2.288e-12, "overshoot_v": 0.0198, "delay_s": 4.06e-9,
+FIXED = {"cap_f": 2.318e-12, "overshoot_v": 0.0239, "delay_s": 4.79e-9,
          "code_tau_s": characterise.CODE_TAU_S, "startup_s": 1e-7}
 
 

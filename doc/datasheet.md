@@ -16,12 +16,12 @@ Unless a row names another run, every figure on this page comes from `signoff ru
 | lo | lo_top | output | 0 to the filtered rail (about vdd − 45 mV) | LO output to the mixer port, 0.5 pF; also lo_cal's lo input |
 | clk_ref | lo_cal | input | CMOS | 4 MHz reference clock |
 | rst_n | lo_cal | input | CMOS, low active | asserted asynchronously, released synchronously to clk_ref |
-| start | lo_cal | input | CMOS | a rising edge starts a calibration |
+| start | lo_cal | input | CMOS | a rising edge starts a calibration, once start has been seen low after reset |
 | target[12:0] | lo_cal | input | CMOS | round(f × 2048 / 4 MHz): 4608 at 9.0 MHz to 5202 at 10.16 MHz, held during a calibration |
 | code[9:0] | lo_cal | output | CMOS | trim code; 512 after reset |
 | busy, done | lo_cal | output | CMOS | calibrating; calibration finished (held until the next start or reset) |
 | at_limit | lo_cal | output | CMOS | set with done when the result is code 0 or 1023 |
-| lo_dead | lo_cal | output | CMOS | set with done when the LO gave no edge within 64 µs or a window counted zero; code is then 512 |
+| lo_dead | lo_cal | output | CMOS | set with done when the LO gave no edge within 64 µs, gave none in the first cycle after a window, or a window counted less than half the window before it; code is then 512 |
 
 ## Operating conditions
 
@@ -103,7 +103,7 @@ The phase noise is an estimate: ngspice's devices are silent in a transient, so 
 
 ## Layout
 
-lo_core is drawn by `scripts/draw_core.py` in 404 µm by 810 µm: the unit array in a common-centroid grid with the reference and base devices at its centre, a dummy ring of poly that forms no transistor, and the ramp capacitor in four symmetric parts. It passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/lo_core.toml`). The drawn core is described in `doc/lo_core_layout.md`.
+lo_core is drawn by `scripts/draw_core.py` in 404 µm by 928 µm: the unit array in a common-centroid grid with the reference and base devices at its centre, a dummy ring of poly that forms no transistor, and the ramp capacitor in four symmetric parts. It passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/lo_core.toml`). The drawn core is described in `doc/lo_core_layout.md`.
 
 ![lo_core layout](lo_core_layout.png)
 

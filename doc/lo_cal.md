@@ -124,7 +124,7 @@ tests/cases/lo_model_tt.par is such a file, written at tt without mismatch by `s
 | Bench | Figure | Method |
 |---|---|---|
 | model (scripts/model_agreement.py) | error_pct | the characterisation, then transistor transients at codes 0, 512, 768 and 1023 against the model's own LO in Icarus at the same codes; prints each code's signed error (error_code0_pct and so on) and the largest magnitude as error_pct |
-| carry (scripts/carry_steps.py) | dnl_lsb, carry_error_lsb | DC runs only: the characterisation's DC deck at the fit codes and at 383/384, 639/640, 767/768 and 895/896, carries that the model is not fitted at; the model's table in Icarus with C, overshoot and delay fixed at their tt values (2.288 pF, 19.8 mV, 4.06 ns) |
+| carry (scripts/carry_steps.py) | dnl_lsb, carry_error_lsb | DC runs only: the characterisation's DC deck at the fit codes and at 383/384, 639/640, 767/768 and 895/896, carries that the model is not fitted at; the model's table in Icarus with C, overshoot and delay fixed at their tt values (2.318 pF, 23.9 mV, 4.79 ns) |
 | cal (scripts/calibrate.py) | residual_khz | the characterisation, then lo_cal and the model in Icarus for 60 targets evenly spread over the band with both edges and the middles of the ten widest gaps between neighbouring code frequencies |
 
 dnl_lsb is the model's code-to-code step farthest from one LSB over all 1023 steps, signed, in LSB of the model's mean step (f(1023) − f(0))/1023. carry_error_lsb is the largest difference between the model's step and the transistors' DC step at the four unfitted carries, both in LSB of the same mean step, where the DC step puts the measured charge and discharge currents of the two codes through the model's period equation. Because the carry bench runs no transient, it fixes C, the overshoot and the delay. Steps in LSB of the mean step depend on them only through the weighting of 1/I across the range, and the bench also prints both figures with no overshoot and no delay (dnl_without_delay_lsb, carry_error_without_delay_lsb). At tt, slow and fast, dropping the overshoot and the delay moved dnl_lsb by 0.022 to 0.024 LSB and carry_error_lsb by 0.002 LSB at most, and taking C, overshoot and delay from the model bench at the same corner instead of tt moved them by 0.003 and 0.0001 LSB at most. A tenth of their margins is at least 0.10 and 0.045 LSB.
