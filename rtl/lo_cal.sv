@@ -13,7 +13,7 @@ module lo_cal (
   // waits from the design note "Ramp current settles slowly after a code change",
   // section "Waits for the calibration logic"; the benches take them from here
   localparam int POWER_UP_WAIT = 400;    // reference cycles (100 us) after the first LO edges
-  localparam int CODE_WAIT = 128;        // reference cycles after each code change
+  localparam int CODE_WAIT = 32;         // reference cycles (8 us) after each code change
   localparam int WINDOW = 2048;          // reference cycles counted in one window
   // The LO starts within 5 us of enable, and a late start adds 10 us; 256 reference
   // cycles (64 us) is four times that sum before the LO is called dead.

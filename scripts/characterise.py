@@ -42,10 +42,10 @@ RAMP_STOP = "1.2u"
 LOW_CODE_STOP = "1.4u"
 LOW_CODE_LIMIT = 256
 
-# time constant of the LO frequency's tail after a code step, from code_jump (whole LO, extracted core,
-# code 0 to 512) at fast, the slowest of the corners run (design note on code settling, Results); the
-# model lets the whole step follow it, which is slower than the transistors, whose tail holds 0.5 %
-CODE_TAU_S = 8.86e-6
+# time constant of the model's frequency after a code change: the model lets the whole step follow it,
+# so that a 0 to 512 step comes within 0.02 % in 2.4 us, the longest that code_jump measured (whole LO,
+# extracted core, slow; design note on code settling); the transistors come closer sooner
+CODE_TAU_S = 0.33e-6
 
 DIRECTIONS = ("charge", "discharge")
 DC_KEYS = (["vlow_v", "vhigh_v"]

@@ -72,7 +72,7 @@ The ramp current is a base current plus a binary array whose full scale is 0.73 
 
 The curves are the model at each corner, from the parameters that the model bench characterised in the CI run; the points are the transistor transients of the same run (trim at codes 0 and 1023, the characterisation at 256, osc at 512 and the model bench at 768). The model runs 0.5 % fast at code 0 and 0.6, 0.9 and 0.8 to 1.2 % slow at codes 512, 768 and 1023 against these points (tt, slow and fast alike within 0.4 %), since the comparators' delays fall as the ramp steepens and the model keeps the delay fitted at code 256 (design note on the model's loop delay); model_agreement judges code 768. The widest gap between neighbouring code frequencies in the band is 4.4 to 6.8 kHz, about one LSB (cal bench, every corner and sample).
 
-After a code change the frequency moves to the new code within about one period, and a tail of about 0.5 % (for 0 to 512) follows with a time constant of 6.5 to 8.9 µs, set by what the drain wiring of the drawn array couples into vbn (code_jump, whole LO, extracted core; design note on code settling). lo_cal therefore waits 32 µs after each code change, and 100 µs after the first LO edges at power-up.
+After a code change the frequency moves to the new code within a few periods: a step from 0 to 512 comes within 0.02 % of its final value 2.1 to 2.4 µs after the change, 511 to 512 within 0.8 to 1.1 µs, and a 0.24 V supply step in 50 ns within 4.2 to 5.4 µs (code_jump, code_settle and supply_step at tt, slow and fast; whole LO, extracted core; design note on code settling). lo_cal waits 8 µs after each code change, and 100 µs after the first LO edges at power-up.
 
 ## Calibration
 
@@ -80,9 +80,9 @@ After a code change the frequency moves to the new code within about one period,
 |---|---|---|
 | power-up wait after the first LO edge | 400 | 100 µs |
 | window | 2048 | 512 µs |
-| wait after each code change | 128 | 32 µs |
+| wait after each code change | 32 | 8 µs |
 | search: bits 9 to 0, then codes c and c + 1 | 12 windows, 11 code waits | |
-| whole calibration from the rising edge of start | 26400 | 6.60 ms |
+| whole calibration from the rising edge of start | 25344 | 6.34 ms |
 | dead LO, from the rising edge of start to done with lo_dead | 259 | 64.8 µs |
 
 One count of a window is 1.95 kHz. The search keeps a bit when the window count is at or below the target, then counts c and c + 1 and keeps the nearer, so the result lies within half a code step plus about one count of the target.

@@ -50,7 +50,7 @@ The waits are localparams of `rtl/lo_cal.sv`, and the benches read them from the
 | Localparam | Reference cycles | Source |
 |---|---|---|
 | POWER_UP_WAIT | 400 (100 µs) | design note "Ramp current settles slowly after a code change", section "Waits for the calibration logic" |
-| CODE_WAIT | set in `rtl/lo_cal.sv`, 1 to 2048 | the same design note; it shortens once the circuit's settling after a code change is measured |
+| CODE_WAIT | 32 (8 µs), any value from 1 to 2048 | the same design note: 8 µs covers the longest measured time to 0.02 % after a code change on the extracted core, 2.4 µs for 0 to 512 at slow |
 | WINDOW | 2048 (512 µs) | the target's scale |
 | LO_TIMEOUT | 256 (64 µs) | four times the longest expected wait for a first edge: the LO starts within 5 µs of enable, and a start while the LO is starting may see it begin 10 µs late |
 
@@ -113,7 +113,7 @@ scripts/characterise.py writes the parameter file at the corner and mismatch see
 | cap_f | the ramp time of the code-128 transient (benches/model/ramp.sp) across a window 10 mV inside the trip points, over the DC integral of 1/I across the same window, the mean of rising and falling |
 | overshoot_v, delay_s | the periods of transients at codes 128 and 960 with the DC currents of those codes: their difference gives the swing plus overshoot, and the rest of the code-128 period the delay |
 | startup_s | the time from the start of the code-128 transient, from its initial conditions, to its first LO edge |
-| code_tau_s | 8.86 µs, the LO frequency's tail after 0 to 512 in code_jump at fast (design note on code settling); the model lets the whole step follow it, which is slower than the transistors, whose tail holds about 0.5 % of the frequency |
+| code_tau_s | 0.33 µs, so that the model's whole step from 0 to 512 comes within 0.02 % in 2.4 µs, the longest that code_jump measured on the whole LO (design note on code settling); the transistors come within 0.02 % of a one-code step sooner |
 
 The delay's slope term comes from the second transient, not from the comparators' small-signal runs at their trip points. Both comparators have cross-coupled loads that regenerate once the ramp passes the trip point, so their delay for a ramp is not a small-signal quantity, and the second transient gives it directly for about one minute of CPU (48 to 61 s a transient at every corner). None of the four codes that the model bench judges is a transient fit code or one of the three DC codes above bit 9. Codes 0 and 512 are DC fit codes (code 0 and bit 9 alone) and can't be avoided.
 
@@ -185,40 +185,40 @@ Since the search itself keeps c + 1 whenever its trial window reads at or below 
 
 ## Results
 
-From lo_model with tests/cases/lo_model_tt.par and the RTL of lo_cal with CODE_WAIT = 128, by `python3 scripts/logic_bench.py` (the command of the signoff bench `logic`): failures = 0, unknown_outputs = 0.
+From lo_model with tests/cases/lo_model_tt.par (the present core at tt) and the RTL of lo_cal with CODE_WAIT = 32, by `python3 scripts/logic_bench.py` (the command of the signoff bench `logic`): failures = 0, unknown_outputs = 0.
 
 The calibrations of lo_cal_bench on the model in that run, with the codes that the count table allows:
 
 | Case | Target, counts | Target, MHz | Allowed | Code | Error, kHz | Reference cycles |
 |---|---|---|---|---|---|---|
-| band edge | 4608 | 9.0000 | 366, 367 | 367 | +1.8 | 26400 |
-| across the band | 4705 | 9.1895 | 409, 410 | 409 | −2.2 | 26400 |
-| across the band | 4806 | 9.3867 | 454 | 454 | −0.5 | 26400 |
-| across the band | 4905 | 9.5801 | 498 | 498 | +0.1 | 26400 |
-| across the band | 5004 | 9.7734 | 544, 545 | 545 | +1.3 | 26400 |
-| across the band | 5105 | 9.9707 | 589, 590 | 590 | +2.1 | 26400 |
-| band edge | 5202 | 10.1602 | 633 | 633 | −1.1 | 26400 |
-| 0.29 of a step, only c right | 4668 | 9.1172 | 393 | 393 | −1.4 | 26400 |
-| 0.72 of a step | 4669 | 9.1191 | 393, 394 | 394 | +1.3 | 26400 |
-| 0.90 of a step, only c + 1 right | 4660 | 9.1016 | 390 | 390 | +0.4 | 26400 |
-| 0.28 of a step, only c right | 4797 | 9.3691 | 450 | 450 | −1.2 | 26400 |
-| 0.70 of a step | 4832 | 9.4375 | 465, 466 | 466 | +1.4 | 26400 |
-| 0.92 of a step, only c + 1 right | 4822 | 9.4180 | 461 | 461 | +0.3 | 26400 |
-| 0.32 of a step, only c right | 5010 | 9.7852 | 547 | 547 | −1.5 | 26400 |
-| 0.71 of a step | 5004 | 9.7734 | 544, 545 | 545 | +1.3 | 26400 |
-| 0.89 of a step, only c + 1 right | 5016 | 9.7969 | 550 | 550 | +0.5 | 26400 |
-| 0.29 of a step, only c right | 5178 | 10.1133 | 622 | 622 | −1.3 | 26400 |
-| 0.70 of a step | 5156 | 10.0703 | 612, 613 | 613 | +1.3 | 26400 |
-| 0.93 of a step, only c + 1 right | 5168 | 10.0938 | 618 | 618 | +0.3 | 26400 |
-| LO starting 10 µs after start | 4915 | 9.5996 | 502 | 502 | −1.2 | 26438 |
-| after start fell, start held through a reset | 5043 | 9.8496 | 562 | 562 | −0.2 | 26400 |
-| start during a search, from the new edge | 5094 | 9.9492 | 584, 585 | 585 | +1.1 | 26400 |
-| after a reset during a search | 5146 | 10.0508 | 607, 608 | 608 | −1.5 | 26400 |
+| band edge | 4608 | 9.0000 | 426 | 426 | −1.1 | 25344 |
+| across the band | 4705 | 9.1895 | 467, 468 | 468 | +1.2 | 25344 |
+| across the band | 4806 | 9.3867 | 510, 511 | 510 | −3.4 | 25344 |
+| across the band | 4905 | 9.5801 | 553 | 553 | −1.0 | 25344 |
+| across the band | 5004 | 9.7734 | 596 | 596 | +0.2 | 25344 |
+| across the band | 5105 | 9.9707 | 639, 640 | 639 | −2.0 | 25344 |
+| band edge | 5202 | 10.1602 | 681, 682 | 681 | −2.5 | 25344 |
+| 0.30 of a step, only c right | 4648 | 9.0781 | 443 | 443 | −1.5 | 25344 |
+| 0.70 of a step | 4649 | 9.0801 | 443, 444 | 444 | +1.5 | 25344 |
+| 0.86 of a step, only c + 1 right | 4675 | 9.1309 | 455 | 455 | +0.6 | 25344 |
+| 0.29 of a step, only c right | 4814 | 9.4023 | 514 | 514 | −1.3 | 25344 |
+| 0.70 of a step | 4834 | 9.4414 | 522, 523 | 523 | +1.4 | 25344 |
+| 0.85 of a step, only c + 1 right | 4832 | 9.4375 | 522 | 522 | +0.7 | 25344 |
+| 0.30 of a step, only c right | 5000 | 9.7656 | 594 | 594 | −1.4 | 25344 |
+| 0.71 of a step | 5027 | 9.8184 | 605, 606 | 606 | +1.3 | 25344 |
+| 0.91 of a step, only c + 1 right | 5018 | 9.8008 | 602 | 602 | +0.4 | 25344 |
+| 0.32 of a step, only c right | 5185 | 10.1270 | 674 | 674 | −1.4 | 25344 |
+| 0.68 of a step | 5156 | 10.0703 | 661, 662 | 661 | −3.1 | 25344 |
+| 0.88 of a step, only c + 1 right | 5184 | 10.1250 | 674 | 674 | +0.5 | 25344 |
+| LO starting 10 µs after start | 4915 | 9.5996 | 557, 558 | 557 | −1.9 | 25383 |
+| after start fell, start held through a reset | 5043 | 9.8496 | 612, 613 | 613 | +1.1 | 25344 |
+| start during a search, from the new edge | 5094 | 9.9492 | 634, 635 | 635 | +1.1 | 25344 |
+| after a reset during a search | 5146 | 10.0508 | 657, 658 | 657 | −2.0 | 25344 |
 | below the trim range | | | | 0 | | at_limit |
 | above the trim range | | | | 1023 | | at_limit |
 
-On the LO of whole counts, targets 4901, 4902, 5534, 5535, 6299 and 6300 ended at codes 300, 301, 511, 512, 766 and 767. The dead LO ended with lo_dead after 259 reference cycles. Each of the eighteen LO stops ended with lo_dead and code 512 at the end of the window that held it: after 2453 reference cycles in window 0, 13 338 in window 5, 24 223 in window 10 (and for the stop in the wait before it) and 26 400 in window 11 (and for the 300 µs stall).
+On the LO of whole counts, targets 4901, 4902, 5534, 5535, 6299 and 6300 ended at codes 300, 301, 511, 512, 766 and 767. The dead LO ended with lo_dead after 259 reference cycles. Each of the eighteen LO stops ended with lo_dead and code 512 at the end of the window that held it: after 2453 reference cycles in window 0, 12 858 in window 5, 23 263 in window 10 (and for the stop in the wait before it) and 25 344 in window 11 (and for the 300 µs stall).
 
-cal_targets on the same model, for 96 targets spread evenly over the whole trim range (7.32 to 11.80 MHz), ended every calibration at an allowed code, without lo_dead or at_limit, within 3.9 kHz of the target.
+The cal bench runs lo_cal on the model of each corner and mismatch sample for 70 targets (row residual, gairel LO, section Results).
 
 Two planted faults run on every `signoff run`, through signoff's faults check, and both aim at logic_bench: tests/faults/lo_cal_gray_as_binary.patch, which takes the synchronised Gray count as binary, gave failures = 82, and tests/faults/lo_cal_farther_code.patch, which reverses the last phase's comparison so that lo_cal keeps the farther of c and c + 1, gave failures = 23. On a copy whose last phase always kept c, the bench gave failures = 3, the three whole-count targets where only c + 1 is right.

@@ -71,17 +71,17 @@ The script exits non-zero and prints no figure when a step of the flow fails, wh
 
 ## Results
 
-The figures below come from `make flow` on the RTL whose start synchroniser leaves reset high and whose DECIDE state tests for a stopped LO, with CODE_WAIT = 128; it took 3 min 3 s. The CI run of commit 7ad4764, before those changes (gairel LO, section Results), gave 20.317, 0.359, 20.944 and 0.120 ns.
+The figures below come from `make flow` on the RTL with CODE_WAIT = 32; it took 3 min 21 s. The same flow with CODE_WAIT = 128 gave 20.331, 0.279, 20.948 and 0.099 ns, and the CI run of commit 7ad4764, before the start synchroniser left reset high and DECIDE tested for a stopped LO (gairel LO, section Results), 20.317, 0.359, 20.944 and 0.120 ns.
 
 | Figure | Limit | Result |
 |---|---|---|
 | route_violations | 0 | 0 |
 | derate_pct | at least 5 % | 5 |
-| setup_slack_slow_ns | at least 0 | 20.331 |
-| hold_slack_slow_ns | at least 0 | 0.279 |
-| setup_slack_fast_ns | at least 0 | 20.948 |
+| setup_slack_slow_ns | at least 0 | 20.319 |
+| hold_slack_slow_ns | at least 0 | 0.305 |
+| setup_slack_fast_ns | at least 0 | 20.944 |
 | hold_slack_fast_ns | at least 0 | 0.099 |
 
-The worst setup slack is rst_n into the Gray counter's reset, against the one-period bound with the 50 ns input delay; the worst register-to-register setup slack in clk_ref is 194.3 ns at slow, into code[4]. The worst hold slack at slow is on start_last (0.279 ns), with lo_binary_last[2] next (0.311 ns); at fast it is rst_n's removal check into the reset synchroniser (0.099 ns), with start_last and lo_binary_last[2] next (0.100 and 0.101 ns). Synthesis builds the start synchroniser's three flip-flops, which leave reset high, from reset flip-flops with inverters around them. The block has 1199 cells without filler (78 flip-flops, 26 clock buffers and inverters, 114 repair buffers), 15 009 µm² of cell area, on a die of 238.5 µm × 238.5 µm.
+In the run with CODE_WAIT = 128, the worst setup slack was rst_n into the Gray counter's reset, against the one-period bound with the 50 ns input delay; the worst register-to-register setup slack in clk_ref was 194.3 ns at slow, into code[4]. The worst hold slack at slow was on start_last (0.279 ns), with lo_binary_last[2] next (0.311 ns); at fast it was rst_n's removal check into the reset synchroniser (0.099 ns), with start_last and lo_binary_last[2] next (0.100 and 0.101 ns). Synthesis builds the start synchroniser's three flip-flops, which leave reset high, from reset flip-flops with inverters around them. That block had 1199 cells without filler (78 flip-flops, 26 clock buffers and inverters, 114 repair buffers), 15 009 µm² of cell area, on a die of 238.5 µm × 238.5 µm.
 
 ![lo_cal routed](lo_cal_layout.png)

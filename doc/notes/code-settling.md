@@ -6,7 +6,25 @@ Cause: an off bit's switch left its unit drains at 0 V, so its units sat in the 
 
 Fix: every bit has a small PMOS that dumps its current to vdd while the bit is off, so the units stay saturated and only their drains move (from near vdd to the array node, about 0.3 V). The overlap charge that the drains still take from vbn is returned by a cap_cmim from each coarse code line to vbn, sized in proportion to the bit, since the code line rises when the drains fall. What is left of the kick still recovers only through the reference diode, with a time constant of 5 to 9 µs over the corners, so the settling after a code change is as good as the balance between the drains and the cap_cmim. On the drawn core the drain wiring adds a kick that the cap_cmim do not return (design note Drain wiring of the drawn array kicks vbn).
 
-## Results
+## Results on the present circuit
+
+The runs below are on lo_core with bits 5 to 9 behind cascodes of their own and the drain tracks kept off the gate lines (design note on the array's superposition), extracted from its drawn layout (capacitance only), with the other blocks as schematics: the whole LO, `signoff sim signoff/lo.toml BENCH --corner C` on commit 69f8af1. Each step comes at 1 µs; the error is the frequency over four periods against the mean over the last 2 µs of the 13 µs run, taken 8 µs after the step, and the settled time is when it last leaves 0.02 %.
+
+| Bench and step | Corner | Final frequency | First period | At 8 µs | Within 0.02 % after |
+|---|---|---|---|---|---|
+| code_settle, 511 to 512 | tt | 9.3878 MHz | +0.086 % | +0.0015 % | 0.91 µs |
+| code_settle, 511 to 512 | slow | 8.9293 MHz | −0.68 % | +0.0017 % | 1.12 µs |
+| code_settle, 511 to 512 | fast | 9.6528 MHz | +0.37 % | +0.0020 % | 0.76 µs |
+| code_jump, 0 to 512 | tt | 9.3867 MHz | | −0.0039 % | 2.12 µs |
+| code_jump, 0 to 512 | slow | 8.9286 MHz | | −0.0030 % | 2.38 µs |
+| code_jump, 0 to 512 | fast | 9.6512 MHz | +1.75 % | −0.0040 % | 2.37 µs |
+| supply_step, 0.24 V in 50 ns | tt | 9.3938 MHz | −0.23 % | +0.0058 % | 4.64 µs |
+| supply_step, 0.24 V in 50 ns | slow | 8.9407 MHz | −3.31 % | +0.0080 % | 5.37 µs |
+| supply_step, 0.24 V in 50 ns | fast | 9.6384 MHz | +4.82 % | −0.0061 % | 4.18 µs |
+
+Every step comes within 0.02 % well before 8 µs at every corner. The tails that a fit of final + A·exp(−t/τ) resolves are short: 0.14 µs (A 5.9 %) for 0 to 512 at fast, 0.27 to 2.9 µs with A of 0.03 to 0.12 % for 511 to 512, and 0.31 to 1.8 µs for the supply step. The drain wiring's kick no longer reaches vbn, since the unit drains of bits 5 to 9 stay put behind their cascodes. lo_cal therefore waits 32 reference cycles (8 µs) after each code change, and the model's code_tau_s is 0.33 µs, so that its whole 0 to 512 step comes within 0.02 % in the 2.4 µs that code_jump measured at slow.
+
+## Results before the bit cascodes
 
 The runs below are on the present circuit: lo_core extracted from its drawn layout (capacitance only), the other blocks as schematics, and vbn loaded by lo_comp_high with its eight tail units and by lo_bias. Where a step leaves a tail, the figures come from a least-squares fit of final + A·exp(−t/τ) to the ramp current from 0.1 µs after the step to the next event, or to the per-period LO frequency from the second period after the step; A is the tail's error extrapolated to the step, in percent of the fitted final value. The time to 0.02 % is τ·ln(|A| / 0.02 %).
 
@@ -39,7 +57,7 @@ The settled frequencies at tt are 9.6798 and 9.6791 MHz (codes 512 and 511). The
 
 Before the core was drawn, core_step on the schematic core left the 0 to 512 step 0.007 to 0.019 % off at 4 µs. Those figures were taken against the mean over the last 0.5 µs before the next step as well; on the present circuit with the schematic core (core_step, tt, `--schematic`), the fit gives A = −0.033 %, τ = 8.85 µs, −0.021 % at 4 µs and 0.02 % at 4.5 µs.
 
-## Waits for the calibration logic
+## Waits for the calibration logic before the bit cascodes
 
 | Event | Wait before the next window | At 0.02 % on the present circuit |
 |---|---|---|

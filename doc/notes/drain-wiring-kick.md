@@ -25,4 +25,4 @@ Three runs of core_step at tt tell the causes apart (0 to 512, fitted tail A·ex
 
 The larger load on vbn makes the kick a little smaller and its recovery a little slower; the drawn wiring sets its size.
 
-Fix, not made yet: either keep the unit drain routes off the vbn gates and routes in the layout script, or size each code line's cap_cmim to return the wiring charge as well. For bit 9 the second way needs about 0.75 × 452 fF more, about 470 fF in all (a cap_cmim near 17.7 µm square), and the ratio must be checked over the cap and process corners, since the wiring and the cap_cmim do not track. Until either is made, lo_cal waits longer after a code change (design note on code settling).
+Fix: bits 5 to 9 each have a cascode of their own between their units and their switch (design note on the array's superposition), so the unit drains no longer move when a bit changes and the wiring that moves, between the cascode and the switch, no longer runs beside vbn; the layout script keeps the drain tracks off the gate lines. On the redrawn core the LO comes within 0.02 % of its final frequency 2.1 to 2.4 µs after 0 to 512 at tt, slow and fast (code_jump, whole LO, extracted core; design note on code settling), and lo_cal's wait after a code change is back to 8 µs.

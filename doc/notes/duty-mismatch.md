@@ -12,6 +12,11 @@ Fix: the charge and mirror sources are two 20 µm by 1 µm fingers each (40 µm�
 
 | Run | tt | slow | fast |
 |---|---|---|---|
-| duty row, six samples, extracted core | 48.44 to 49.98 % | 48.37 to 50.18 % | 48.43 to 49.68 % |
-| net ratio without mismatch, core_dc, extracted | −0.39 % | −0.50 % | −0.41 % |
-| duty, thirty samples, schematic core (an earlier run at slow) | | 48.51 to 50.49 %, σ 0.435 %, 3σ 48.34 to 50.95 % | |
+| duty row, six samples, extracted core (signoff run of commit ccb1767) | 48.46 to 49.98 % | 48.40 to 50.18 % | 48.44 to 49.68 % |
+| net ratio without mismatch, core_dc, extracted | −0.37 % | −0.47 % | −0.41 % |
+| duty, thirty samples, extracted core: range | 48.46 to 50.40 % | 48.40 to 50.65 % | 48.44 to 50.06 % |
+| duty, thirty samples: mean, σ | 49.60 %, 0.419 % | 49.73 %, 0.487 % | 49.38 %, 0.345 % |
+| duty, thirty samples: 3σ about the mean (47 to 53 %) | 48.34 to 50.85 % | 48.27 to 51.19 % | 48.34 to 50.41 % |
+| net ratio, thirty samples: mean, σ (σ at most 1.7 %) | +0.27 %, 1.68 % | +0.32 %, 1.95 % | +0.10 %, 1.39 % |
+
+The thirty-sample figures come from `make duty-mismatch` on commit ccb1767 (whole LO for duty and core_dc on lo_core, both with lo_core extracted and the other blocks as schematics; 2062 s of wall time on 8 cores). The duty cycle holds 47 to 53 % at 3σ at every corner with at least 1.27 % to spare. The net ratio's mean is within ±1 %, and its σ meets 1.7 % at tt and fast and misses it at slow by 0.25 %; the row stands in signoff/pending. Over the thirty samples the duty cycle's σ is about a quarter of the net ratio's (0.49 % against 1.95 % at slow), so the 3σ duty keeps its margin.
