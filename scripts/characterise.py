@@ -43,9 +43,9 @@ LOW_CODE_STOP = "1.4u"
 LOW_CODE_LIMIT = 256
 
 # time constant of the model's frequency after a code change: the model lets the whole step follow it,
-# so that a 0 to 512 step comes within 0.02 % in 2.4 us, the longest that code_jump measured (whole LO,
-# extracted core, slow; design note on code settling); the transistors come closer sooner
-CODE_TAU_S = 0.33e-6
+# so that a 0 to 512 step comes within 0.02 % in 6.4 us, as code_jump does at fast against its final
+# value 40 us after the step (whole LO, extracted core; design note on code settling)
+CODE_TAU_S = 0.88e-6
 
 DIRECTIONS = ("charge", "discharge")
 DC_KEYS = (["vlow_v", "vhigh_v"]

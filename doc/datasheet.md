@@ -72,7 +72,7 @@ The ramp current is a base current plus a binary array whose full scale is 0.73 
 
 The curves are the model at each corner, from the parameters that the model bench characterised in the CI run; the points are the transistor transients of the same run (trim at codes 0 and 1023, the characterisation at 256, osc at 512 and the model bench at 768). The model runs 0.5 % fast at code 0 and 0.6, 0.9 and 0.8 to 1.2 % slow at codes 512, 768 and 1023 against these points (tt, slow and fast alike within 0.4 %), since the comparators' delays fall as the ramp steepens and the model keeps the delay fitted at code 256 (design note on the model's loop delay); model_agreement judges code 768. The widest gap between neighbouring code frequencies in the band is 4.4 to 6.8 kHz, about one LSB (cal bench, every corner and sample).
 
-After a code change the frequency moves to the new code within a few periods: a step from 0 to 512 comes within 0.02 % of its final value 2.1 to 2.4 µs after the change, 511 to 512 within 0.8 to 1.1 µs, and a 0.24 V supply step in 50 ns within 4.2 to 5.4 µs (code_jump, code_settle and supply_step at tt, slow and fast; whole LO, extracted core; design note on code settling). lo_cal waits 8 µs after each code change, and 100 µs after the first LO edges at power-up.
+After a code change the frequency moves to the new code within a few periods and then follows a tail of 0.035 to 0.041 % with a time constant of 5 to 9 µs: a step from 0 to 512 comes within 0.02 % of its final value 3.6 to 6.4 µs after the change, and a 0.24 V supply step in 50 ns 7.2 to 8.7 µs after it (code_jump and supply_step at tt, slow and fast, run to 41 µs; whole LO, extracted core; design note on code settling). lo_cal waits 8 µs after each code change, and 100 µs after the first LO edges at power-up.
 
 ## Calibration
 

@@ -50,7 +50,7 @@ The waits are localparams of `rtl/lo_cal.sv`, and the benches read them from the
 | Localparam | Reference cycles | Source |
 |---|---|---|
 | POWER_UP_WAIT | 400 (100 µs) | design note "Ramp current settles slowly after a code change", section "Waits for the calibration logic" |
-| CODE_WAIT | 32 (8 µs), any value from 1 to 2048 | the same design note: 8 µs covers the longest measured time to 0.02 % after a code change on the extracted core, 2.4 µs for 0 to 512 at slow |
+| CODE_WAIT | 32 (8 µs), any value from 1 to 2048 | the same design note: 8 µs covers the longest measured time to 0.02 % after a code change on the extracted core, 6.4 µs for 0 to 512 at fast |
 | WINDOW | 2048 (512 µs) | the target's scale |
 | LO_TIMEOUT | 256 (64 µs) | four times the longest expected wait for a first edge: the LO starts within 5 µs of enable, and a start while the LO is starting may see it begin 10 µs late |
 
@@ -113,7 +113,7 @@ scripts/characterise.py writes the parameter file at the corner and mismatch see
 | cap_f | the ramp time of the code-128 transient (benches/model/ramp.sp) across a window 10 mV inside the trip points, over the DC integral of 1/I across the same window, the mean of rising and falling |
 | overshoot_v, delay_s | the periods of transients at codes 128 and 960 with the DC currents of those codes: their difference gives the swing plus overshoot, and the rest of the code-128 period the delay |
 | startup_s | the time from the start of the code-128 transient, from its initial conditions, to its first LO edge |
-| code_tau_s | 0.33 µs, so that the model's whole step from 0 to 512 comes within 0.02 % in 2.4 µs, the longest that code_jump measured on the whole LO (design note on code settling); the transistors come within 0.02 % of a one-code step sooner |
+| code_tau_s | 0.88 µs, so that the model's whole step from 0 to 512 comes within 0.02 % in 6.4 µs, as code_jump does at fast on the whole LO against its final value 40 µs after the step (design note on code settling) |
 
 The delay's slope term comes from the second transient, not from the comparators' small-signal runs at their trip points. Both comparators have cross-coupled loads that regenerate once the ramp passes the trip point, so their delay for a ramp is not a small-signal quantity, and the second transient gives it directly for about one minute of CPU (48 to 61 s a transient at every corner). None of the four codes that the model bench judges is a transient fit code or one of the three DC codes above bit 9. Codes 0 and 512 are DC fit codes (code 0 and bit 9 alone) and can't be avoided.
 

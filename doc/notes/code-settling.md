@@ -8,21 +8,23 @@ Fix: every bit has a small PMOS that dumps its current to vdd while the bit is o
 
 ## Results on the present circuit
 
-The runs below are on lo_core with bits 5 to 9 behind cascodes of their own and the drain tracks kept off the gate lines (design note on the array's superposition), extracted from its drawn layout (capacitance only), with the other blocks as schematics: the whole LO, `signoff sim signoff/lo.toml BENCH --corner C` on commit 69f8af1. Each step comes at 1 µs; the error is the frequency over four periods against the mean over the last 2 µs of the 13 µs run, taken 8 µs after the step, and the settled time is when it last leaves 0.02 %.
+The runs below are on lo_core with bits 5 to 9 behind cascodes of their own and the drain tracks kept off the gate lines (design note on the array's superposition), extracted from its drawn layout (capacitance only), with the other blocks as schematics: the whole LO, `signoff sim signoff/lo.toml BENCH --corner C` on commit 69f8af1. Each step comes at 1 µs. The bench's own post takes the final value over the last 2 µs of its 13 µs run; the same decks run to 41 µs give the final value over the last 2 µs of that run and show the slow tail that the shorter run hides. Errors are the frequency over four periods, 8 µs after the step.
 
-| Bench and step | Corner | Final frequency | First period | At 8 µs | Within 0.02 % after |
+| Bench and step | Corner | First period | 13 µs run: at 8 µs, within 0.02 % after | 41 µs run: at 8 µs, within 0.02 % after | Tail fitted on the 41 µs run |
 |---|---|---|---|---|---|
-| code_settle, 511 to 512 | tt | 9.3878 MHz | +0.086 % | +0.0015 % | 0.91 µs |
-| code_settle, 511 to 512 | slow | 8.9293 MHz | −0.68 % | +0.0017 % | 1.12 µs |
-| code_settle, 511 to 512 | fast | 9.6528 MHz | +0.37 % | +0.0020 % | 0.76 µs |
-| code_jump, 0 to 512 | tt | 9.3867 MHz | | −0.0039 % | 2.12 µs |
-| code_jump, 0 to 512 | slow | 8.9286 MHz | | −0.0030 % | 2.38 µs |
-| code_jump, 0 to 512 | fast | 9.6512 MHz | +1.75 % | −0.0040 % | 2.37 µs |
-| supply_step, 0.24 V in 50 ns | tt | 9.3938 MHz | −0.23 % | +0.0058 % | 4.64 µs |
-| supply_step, 0.24 V in 50 ns | slow | 8.9407 MHz | −3.31 % | +0.0080 % | 5.37 µs |
-| supply_step, 0.24 V in 50 ns | fast | 9.6384 MHz | +4.82 % | −0.0061 % | 4.18 µs |
+| code_settle, 511 to 512 | tt | +0.086 % | +0.0015 %, 0.91 µs | not run | |
+| code_settle, 511 to 512 | slow | −0.68 % | +0.0017 %, 1.12 µs | not run | |
+| code_settle, 511 to 512 | fast | +0.37 % | +0.0020 %, 0.76 µs | not run | |
+| code_jump, 0 to 512 | tt | +1.03 % | −0.0039 %, 2.12 µs | −0.0101 %, 3.93 µs | A −0.035 %, τ 6.7 µs |
+| code_jump, 0 to 512 | slow | +1.74 % | −0.0030 %, 2.38 µs | −0.0078 %, 3.61 µs | A −0.037 %, τ 5.3 µs |
+| code_jump, 0 to 512 | fast | +1.73 % | −0.0040 %, 2.37 µs | −0.0156 %, 6.41 µs | A −0.041 %, τ 8.9 µs |
+| supply_step, 0.24 V in 50 ns | tt | −0.22 % | +0.0058 %, 4.64 µs | +0.0170 %, 7.51 µs | A +0.064 %, τ 6.3 µs |
+| supply_step, 0.24 V in 50 ns | slow | −3.28 % | +0.0080 %, 5.37 µs | +0.0162 %, 7.16 µs | A +0.080 %, τ 5.0 µs |
+| supply_step, 0.24 V in 50 ns | fast | +4.80 % | −0.0061 %, 4.18 µs | −0.0207 %, 8.74 µs | A −0.056 %, τ 8.5 µs |
 
-Every step comes within 0.02 % well before 8 µs at every corner. The tails that a fit of final + A·exp(−t/τ) resolves are short: 0.14 µs (A 5.9 %) for 0 to 512 at fast, 0.27 to 2.9 µs with A of 0.03 to 0.12 % for 511 to 512, and 0.31 to 1.8 µs for the supply step. The drain wiring's kick no longer reaches vbn, since the unit drains of bits 5 to 9 stay put behind their cascodes. lo_cal therefore waits 32 reference cycles (8 µs) after each code change, and the model's code_tau_s is 0.33 µs, so that its whole 0 to 512 step comes within 0.02 % in the 2.4 µs that code_jump measured at slow.
+The final frequencies of the 41 µs runs are 9.38732, 8.92905 and 9.65233 MHz after 0 to 512 and 9.39272, 8.94000 and 9.63978 MHz after the supply step, at tt, slow and fast. The tails start from the first microsecond (fits from 0.5, 1, 2 and 4 µs after the step agree within 0.6 µs in τ at fast), so the bench's 13 µs run, whose final value still holds a third of the tail, reads the error at 8 µs two to four times too small; its post is kept for its speed, and these runs bound the waits.
+
+A step of the code comes within 0.02 % within 6.4 µs at every corner, so lo_cal waits 32 reference cycles (8 µs) after each code change. The model's code_tau_s is 0.88 µs, so that its whole 0 to 512 step comes within 0.02 % in the same 6.4 µs. The supply step misses 8 µs at fast by 0.7 µs (0.0207 % at 8 µs); it is listed in signoff/pending. The tails are a fifth to a tenth of those before the bit cascodes (A of 0.38 to 0.52 % for 0 to 512, below); what is left of them still settles through the reference diode's 10 µA, since vbn and vcn have no other driver.
 
 ## Results before the bit cascodes
 

@@ -25,4 +25,4 @@ Three runs of core_step at tt tell the causes apart (0 to 512, fitted tail A·ex
 
 The larger load on vbn makes the kick a little smaller and its recovery a little slower; the drawn wiring sets its size.
 
-Fix: bits 5 to 9 each have a cascode of their own between their units and their switch (design note on the array's superposition), so the unit drains no longer move when a bit changes and the wiring that moves, between the cascode and the switch, no longer runs beside vbn; the layout script keeps the drain tracks off the gate lines. On the redrawn core the LO comes within 0.02 % of its final frequency 2.1 to 2.4 µs after 0 to 512 at tt, slow and fast (code_jump, whole LO, extracted core; design note on code settling), and lo_cal's wait after a code change is back to 8 µs.
+Fix: bits 5 to 9 each have a cascode of their own between their units and their switch (design note on the array's superposition), so the unit drains no longer move when a bit changes and the wiring that moves, between the cascode and the switch, no longer runs beside vbn; the layout script keeps the drain tracks off the gate lines. On the redrawn core the LO comes within 0.02 % of its final frequency 3.6 to 6.4 µs after 0 to 512 at tt, slow and fast, with a tail of 0.035 to 0.041 % (against 0.38 to 0.52 % before) (code_jump, whole LO, extracted core; design note on code settling), and lo_cal's wait after a code change is back to 8 µs.
