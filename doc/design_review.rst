@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the LO was read against the specification before any circuit was drawn, again later by a second reading, and a third time against the first circuit. Each finding below is a failing case, with its severity, the fix that the design carries (or the reason for none), and the run that covers it. The block runs are the benches of ``benches/review/``, run by ``make review`` at tt, slow and fast on the schematic. The figures in the first two tables come from such a run on the first circuit and describe it, not the present one; the third table, the crossings and the mismatch runs give the present circuits, each figure with its run. A row marked open is listed in ``signoff/pending``.
+The plan of the LO was read against the specification before any circuit was drawn, again later by a second reading, and a third time against the first circuit. Each finding below is a failing case, with its severity, the fix that the design carries (or the reason for none), and the run that covers it. The block runs are the benches of ``benches/review/``, run by ``make review`` at tt, slow and fast on the schematic. The figures in the first two tables come from such a run on the first circuit and describe it, not the present one; the third table gives the circuit that followed it, and the fourth the present one; the crossings and the mismatch runs give each figure with its run and its circuit. A row marked open is listed in ``signoff/pending``.
 
 First reading
 -------------
@@ -98,7 +98,7 @@ Second reading
 Review of the first circuit
 ---------------------------
 
-Nine repairs came from reading the first circuit's netlists, benches and notes at limits and mode changes. "CI" below is the ``signoff run`` of ``signoff/lo.toml`` that the README's results name, with lo_core extracted from its layout.
+Nine repairs came from reading the first circuit's netlists, benches and notes at limits and mode changes. "CI" below is the ``signoff run`` of ``signoff/lo.toml`` that ``.ci/run`` made on a clean clone of commit 7ad4764, with lo_core extracted from its layout, before the repairs of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -165,19 +165,19 @@ A reading of the drawn core, the model and lo_cal against a clean-clone CI run a
    * - The model added bit currents measured alone, while the discharge side compresses as the array total grows, so its 511 to 512 step was −9.5 to −23.9 kHz where whole-LO transients step +3.2 to +4.0 kHz; a real gap of 20 to 30 kHz at a carry would read as an overlap, and the bit-8 fault was caught in two of six samples at slow.
      - critical
      - Each direction's current is the base current times a polynomial in the array total, with each bit's weight taken from its own carry pair (design note The model summed bits measured alone); a command bench of DC runs (carry) gives the rows model_dnl and model_carries, and the bit-8 fault is aimed at model_dnl.
-     - carry (CI): model_dnl {dnl}; model_carries {carries}; the bit-8 fault caught by model_dnl (CI faults check)
+     - carry (CI): model_dnl 0.641, 0.723, 0.387 LSB at tt, slow and fast (limit −0.5 to 2.5); model_carries at most 0.0060 LSB (limit 0.5); the bit-8 fault caught by model_dnl (CI faults check)
    * - model_agreement judged code 768 alone, where bits 0 to 7 are off, and passed because two errors cancelled (1.20 % from the delay fitted at code 256, pulled back to 0.88 % by the summed bits).
      - high
      - The delay's part that goes as 1/slope enters as an overshoot beside the swing, fitted from a second transient (codes 128 and 960); error_pct is the worst of transistor transients at codes 0, 512, 768 and 1023, with each code's error printed (design note The model's loop delay is fitted at one ramp slope).
-     - model (CI): {agreement}
+     - model (CI): worst of codes 0, 512, 768 and 1023 0.048, 0.043, 0.045 % at tt, slow and fast
    * - The mirror drain sat at I·12 kΩ above the discharge diode and moved from 0.61 to 0.81 V over the codes at slow; the sum node followed, the PMOS cascodes kept 0.19 to 0.36 V, and the ramp-averaged currents moved −1.17 and +1.68 % over supply at code 1023.
      - high
      - lo_sum_amp holds the sum node and the mirror drain at the ladder's 0.55 V level tap, the second through a hold amplifier on the cascoded discharge diode's gate; bits 5 to 9 have a cascode each; the PMOS cascode bias has a 10 µm rppd under its diode, the length chosen by the LO's pushing (design notes Mirror drain followed the current, Mirror-drain loop margin of 5.5° at fast, Unit drains moved with the code, and PMOS stacks short of their saturation margins).
-     - core_dc (extracted core, every corner): current over supply within 0.05 % at codes 0 and 512, +0.074 to +0.087 % and −0.047 to −0.063 % at code 1023 (open, signoff/pending); superposition at each carry 15/16 to 511/512 within 0.40 LSB. push (CI): {push}
+     - core_dc (extracted core, every corner): current over supply within 0.05 % at codes 0 and 512, +0.074 to +0.087 % and −0.047 to −0.063 % at code 1023 (open, signoff/pending); superposition at each carry 15/16 to 511/512 within 0.40 LSB. push (CI): 0.787, 0.523, 0.622 %/V at tt, slow and fast
    * - Duty at 3σ: six slow samples followed the discharge-to-charge ratio of the same seeds (σ 2.55 %), so the 3σ duty was 46.9 % while every sample passed.
      - high
      - Charge and mirror sources of 40 µm² each, discharge diode and sources of 160 µm², sources just above their knee (design note Duty cycle at 3σ).
-     - duty (CI): {duty}; ``make duty-mismatch`` (30 seeds, extracted core): {duty30}
+     - duty (CI): 48.40 to 50.18 % over six seeds at each corner; ``make duty-mismatch`` (30 seeds, extracted core): 3σ about the mean 48.34 to 50.85, 48.27 to 51.19 and 48.34 to 50.41 % at tt, slow and fast; σ of the net ratio 1.68, 1.95 and 1.39 %, the slow one over the plan's 1.7 % (open, signoff/pending)
    * - lo_cal: a start held high through a reset started a calibration at every release; an LO that stopped 200 µs into the last window ended with done, lo_dead low and code 511.
      - high
      - The start synchroniser leaves reset high, so start must be seen low first; DECIDE sets lo_dead when no LO edge came in the cycle after a window or a window counted less than half of the window before it.
@@ -189,7 +189,7 @@ A reading of the drawn core, the model and lo_cal against a clean-clone CI run a
    * - vbn recovered only through the 10 µA diode: after a code step the drain wiring left a 0.5 % tail (τ 6.5 to 8.9 µs, so lo_cal waited 32 µs), and after a 0.24 V supply step the first period was 0.19 to 0.78 % off.
      - high
      - Bits 5 to 9 behind cascodes of their own, so their unit drains no longer move with the code, and the drain tracks kept off the gate lines in the layout; lo_cal's wait after a code change follows the measured settling (design note Ramp current settles slowly after a code change).
-     - {settle}
+     - code_jump and supply_step run to 41 µs (whole LO, extracted core): 0 to 512 within 0.02 % 3.6 to 6.4 µs after the step, the supply step 7.2 and 7.5 µs after it at slow and tt and 8.7 µs at fast (open, signoff/pending); code_settle: 511 to 512 within 0.02 % within 1.2 µs. logic (CI) with CODE_WAIT = 32 (8 µs)
    * - The frequency at code 512 falls 2.7 % from −40 to 125 °C at tt, carried by the loop delay.
      - medium
      - Open: the tracking mode is to follow it.
@@ -197,11 +197,11 @@ A reading of the drawn core, the model and lo_cal against a clean-clone CI run a
    * - CI time: the rows took 1412 s and the faults 2833 s on a clean clone, with push and the model bench on the critical path and the bit-8 fault rerunning eighteen cal runs.
      - medium
      - The bit-8 fault reruns the carry bench; push, duty and the model's ramp transients are shorter where the figure moved by less than a tenth of its margin (design note Benches too short for the slowest LO); the characterisation's current sweeps hold the comparators still, which spares a fresh operating point at most points.
-     - {ci}
+     - CI: 1695 s in all, 1435 s for the rows and 215 s for the faults, on 8 cores, within the aim of 30 minutes
    * - With a 30 µm rppd under the PMOS bias diode, which met the current budget best, the charge cascode entered triode over the ramp's top and overshoot at 1.08 V, and push read 1.09, 0.69 and 1.14 %/V at tt, slow and fast.
      - high
      - 10 µm, chosen from push at 0, 10, 20 and 30 µm (design note PMOS stacks short of their saturation margins).
-     - push (CI): {push}
+     - push (CI): 0.787, 0.523, 0.622 %/V at tt, slow and fast
    * - At slow, sample 3, two of the characterisation's current sweeps aborted at the upper trip point, where a comparator sat at its full gain, and the cal run gave no value.
      - high
      - The comparators' ramp inputs are held at the ramp's middle during the current sweeps (design note One DC sweep for every code and ramp level).
@@ -294,5 +294,5 @@ Six fixed seeds at each named corner, on the schematic unless the run says other
      - ``make trim-mismatch``, extracted core
      - code 0 at most 7.44, 7.04 and 7.74 MHz (limit 9.0) and code 1023 at least 11.91, 11.05 and 12.72 MHz (limit 10.16) over the six seeds at tt, slow and fast; σ of 81 to 100 kHz
    * - duty cycle
-     - CI, extracted core
+     - CI of commit 7ad4764, extracted core, before the sources were resized; ``make duty-mismatch`` on the present circuit is in the review of the drawn core above
      - 48.1 to 50.8 % over six seeds at each corner

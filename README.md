@@ -36,41 +36,45 @@ The comparator outputs are high when v(inp) > v(inn). In lo_top, lo_comp_low com
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/lo.toml` that `.ci/run` made on a clean clone of commit 7ad4764, with lo_core extracted from its drawn layout (capacitance only) and the other analog blocks as schematics with estimated wire loads, at the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle and residual ran six fixed mismatch samples at each corner. The model rows come from the real-number model that the same run characterised at each corner and sample; the logic rows from lo_cal's RTL in Icarus, and the flow rows from lo_cal routed by the stock OpenROAD flow and timed by OpenSTA at its own slow and fast corners. In that run every row passed (spec, 21 of 21 items), and the run printed SIGNOFF FAIL on its faults check: the rerun of residual under the planted bit-8 fault could not run at one of its 18 runs (slow, sample 5), because the characterisation refused a DC deck after which ngspice had fallen back to its transient op, although every current had been printed before it; a run that can't run is no catch. Commit c6a9f2e lets the DC deck through (only the ramp transients need an operating point of their own). On a clean clone of that commit, `signoff run signoff/lo_core.toml` printed SIGNOFF PASS and `signoff run signoff/lo.toml --only faults` was started but had not ended when this page was written (its rerun of residual under the bit-8 fault had by then run every tt and slow sample and two at fast, slow sample 5 included, with 26.4 to 34.7 kHz at tt, 15.7 and 19.9 kHz at slow samples 1 and 3, and 28.9 kHz at fast sample 2); `.ci/run` was not run whole again. On a copy with the bit-8 fault planted, the cal bench gave a residual of 26.4 to 34.7 kHz at tt over the six samples (the faults check of the run of 7ad4764), and, with the characterisation of c6a9f2e, 2.7 to 19.9 kHz at slow (`signoff sim signoff/lo.toml cal --corner slow`, six samples, two over the limit; at slow the gap that the fault opens at codes 511 to 512 lies near the lower band edge, and in four samples the widest in-band gap was 4.4 kHz or less, so that gap lay outside the band); slow sample 5 ran.
+Every figure below comes from `.ci/run` on a clean clone of commit 8a4b290 with an empty HOME, which ran `signoff run` of `signoff/lo.toml` and `signoff/lo_core.toml` whole, with lo_core extracted from its drawn layout (capacitance only) and the other analog blocks as schematics with estimated wire loads, at the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle and residual ran six fixed mismatch samples at each corner. The model rows come from the real-number model that the same run characterised at each corner and sample, the logic rows from lo_cal's RTL in Icarus, and the flow rows from lo_cal routed by the stock OpenROAD flow and timed by OpenSTA at its own slow and fast corners. Both configurations ended SIGNOFF PASS: every row of `signoff/lo.toml` was met (spec, 23 of 23) and each of the five planted faults was caught. signoff's own table of the run (`build/signoff/lo/spec/values.csv`) marks every analog figure "schematic", although each run's netlist holds lo_core as Magic extracted it.
 
 | Row | Limit | tt | slow | fast | Margin | From |
 |---|---|---|---|---|---|---|
-| lo_typical | ≥ 9 and ≤ 10.16 MHz | 9.685 |  |  | 0.4749 | extracted core with schematic blocks |
-| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.685 | 9.068 | 10.27 | 2.068 | extracted core with schematic blocks |
-| startup | ≤ 10 µs | 3.85 | 4.502 | 1.822 | 5.498 | extracted core with schematic blocks |
-| trim_low | ≤ 9 MHz | 7.286 | 6.897 | 7.571 | 1.429 | extracted core |
-| trim_high | ≥ 10.16 MHz | 11.95 | 11.07 | 12.78 | 0.9124 | extracted core |
-| residual | ≤ 10 kHz | 3.304 to 3.95 | 2.83 to 3.669 | 3.257 to 4.356 | 5.644 | model (cal bench) |
-| pushing | ≤ 1 %/V | 0.8048 | 0.4961 | 0.8206 | 0.1794 | extracted core with schematic blocks |
-| supply_ripple | ≤ −40 dBc | −43.39 |  |  | 3.39 | extracted core with schematic blocks |
-| duty_cycle | ≥ 47 and ≤ 53 % | 48.55 to 50.01 | 48.05 to 49.54 | 49.39 to 50.78 | 1.053 | extracted core with schematic blocks |
-| supply_current | ≤ 600 µA | 542.9 |  |  | 57.08 | extracted core with schematic blocks |
-| phase_noise (stretch) | ≤ −60 dBc/Hz | −71.74 | −73.24 | −69.52 | 9.52 | extracted core with schematic blocks |
-| model_agreement | ≤ 1 % | 0.9208 | 0.8818 | 0.8217 | 0.0792 | model and extracted core (model bench) |
+| lo_typical | ≥ 9 and ≤ 10.16 MHz | 9.39 |  |  | 0.39 | extracted core with schematic blocks |
+| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.39 | 8.932 | 9.656 | 1.932 | extracted core with schematic blocks |
+| startup | ≤ 10 µs | 3.989 | 4.497 | 1.979 | 5.503 | extracted core with schematic blocks |
+| trim_low | ≤ 9 MHz | 7.004 | 6.752 | 7.004 | 1.996 | extracted core |
+| trim_high | ≥ 10.16 MHz | 11.67 | 11.02 | 12.17 | 0.86 | extracted core |
+| residual | ≤ 10 kHz | 3.126 to 3.649 | 2.787 to 3.746 | 3.003 to 4.023 | 5.977 | model (cal bench) |
+| pushing | ≤ 1 %/V | 0.787 | 0.523 | 0.622 | 0.213 | extracted core with schematic blocks |
+| supply_ripple | ≤ −40 dBc | −41.99 |  |  | 1.99 | extracted core with schematic blocks |
+| duty_cycle | ≥ 47 and ≤ 53 % | 48.46 to 49.98 | 48.4 to 50.18 | 48.44 to 49.68 | 1.404 | extracted core with schematic blocks |
+| supply_current | ≤ 600 µA | 555.8 |  |  | 44.21 | extracted core with schematic blocks |
+| phase_noise (stretch) | ≤ −60 dBc/Hz | −72.14 | −73.54 | −70.11 | 10.11 | extracted core with schematic blocks |
+| model_agreement | ≤ 1 % | 0.0478 | 0.043 | 0.0454 | 0.952 | model and extracted core (model bench) |
 | logic_bench | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
 | logic_reset | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
 | flow_routing | ≤ 0 | 0 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
 | flow_derate | ≥ 5 % | 5 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
 | flow_setup_slow | ≥ 0 ns | 20.32 |  |  | 20.32 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
-| flow_hold_slow | ≥ 0 ns | 0.359 |  |  | 0.359 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_hold_slow | ≥ 0 ns | 0.305 |  |  | 0.305 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
 | flow_setup_fast | ≥ 0 ns | 20.94 |  |  | 20.94 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
-| flow_hold_fast | ≥ 0 ns | 0.12 |  |  | 0.12 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_hold_fast | ≥ 0 ns | 0.099 |  |  | 0.099 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
 | loop_rail_stability | ≥ 45 ° | 81.63 | 82.98 | 81.26 | 36.26 | extracted core with schematic blocks |
-| core_loop_stability | ≥ 45 ° | 71.06 | 69.82 | 58.55 | 13.55 | extracted core with schematic blocks |
+| core_loop_stability | ≥ 45 ° | 70.53 | 75.6 | 63.16 | 18.16 | extracted core with schematic blocks |
+| model_dnl | ≥ −0.5 and ≤ 2.5 LSB | 0.641 | 0.723 | 0.387 | 0.887 | model (carry bench, DC runs) |
+| model_carries | ≤ 0.5 LSB | 0.006 | 0.0033 | 0.0053 | 0.494 | model and extracted core (carry bench, DC runs) |
 
 | Row of `signoff/lo_core.toml` | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| core_trim_ratio, ramp current at code 1023 over code 0 | ≥ 1.65, extracted core | 1.73 | 1.73 | 1.80 | met |
+| core_trim_ratio, ramp current at code 1023 over code 0 | ≥ 1.65, extracted core | 1.75 | 1.71 | 1.84 | met |
 | drc, lvs | no violation, match | | | | passed |
 
-The whole LO has 217 MOS devices with fingers counted (printed by the trim bench from the netlist it ran, with the extracted core), against the plan's limit of 230. The CI run of 7ad4764 took 5475 s (91 minutes) of wall time on 8 cores for `signoff/lo.toml` alone (2635 s for the rows, 2833 s for the planted faults), against an aim of 30 minutes; the cal bench, with its characterisation and 70 calibrations in Icarus for each of 18 corner-and-sample runs, and the planted fault that reruns it, are the largest part (listed in `signoff/pending`). Four planted faults are caught: one of the four ramp capacitor parts left out of both the schematic and the layout, by lo_typical; one of bit 8's sixteen coarse units left out of both, by residual, through the model that the characterisation builds from the faulty circuit; the synchronised Gray count decoded as binary in lo_cal, by logic_bench; and a bit-8 unit of the array wired to bit 9 in the layout script, by lvs of `signoff/lo_core.toml`.
+The whole LO has 229 MOS devices with fingers counted (printed by the trim bench from the netlist it ran, with the extracted core), against the plan's limit of 230. The five planted faults are caught: one of the four ramp capacitor parts left out of both the schematic and the layout, by lo_typical; one of bit 8's sixteen coarse units left out of both, by model_dnl, through the model that the carry bench builds from the faulty circuit; the synchronised Gray count decoded as binary in lo_cal, and lo_cal keeping the farther of its last two codes, both by logic_bench; and a bit-8 unit of the array wired to bit 9 in the layout script, by lvs of `signoff/lo_core.toml`. `.ci/run` took 1695 s (28 minutes, within the aim of 30) of wall time on 8 cores (1651 s for `signoff/lo.toml`, of which 1435 s for the rows and 215 s for the faults, and 21 s for `signoff/lo_core.toml`).
 
-Four rows hold with less margin than the plan aimed at. model_agreement keeps 0.08 %, because the comparators' delays fall as the ramp steepens and the model carries the delay fitted at code 256 (design note on the model's loop delay). supply_ripple keeps 3.4 dB, because lo_sum_amp's 1 pF Miller capacitor, which its stability at fast and code 0 needs, holds the PMOS gate line to the ground-referred sum node. pushing reads 0.80 and 0.82 %/V at tt and fast against an aim of 0.5 %/V, set now by lo_comp_high's delay over supply. supply_current is 543 of 600 µA, since the comparators draw about 265 µA for their offsets. After a code change, the drawn core's drain wiring couples into vbn a tail of about 0.5 % that settles with 6.5 to 8.9 µs (design note on the drain wiring), so lo_cal waits 32 µs after each code change instead of the plan's 4 µs. signoff's own table of that run (`build/signoff/lo/spec/values.csv`) marks every analog figure "schematic", although each run's netlist holds lo_core as Magic extracted it; the blocks other than lo_core are schematics.
+Records too long for CI were run as make targets or single benches on the same circuit and are kept in the design notes: duty over thirty seeds at each corner (`make duty-mismatch`: 3σ about the mean 48.27 to 51.19 % at slow, design note Duty cycle at 3σ), the settling after a code step and a supply step run to 41 µs (design note Ramp current settles slowly after a code change), and the ramp current over supply and the array's superposition at each carry (core_dc, design notes Unit drains moved with the code and PMOS stacks short of their saturation margins).
+
+Three figures of the plan stay open and are listed in `signoff/pending`, with the supply-tracking re-trim that the specification names as later work; none is a row of the specification. The ramp-averaged current moves up to 0.087 % over supply at code 1023 against the plan's 0.05 %, because the bias that meets it better raises the LO's pushing over its row. The net discharge-to-charge ratio has a σ of 1.95 % at slow against 1.7 %, while the duty cycle keeps 1.27 % of margin at 3σ. After a 0.24 V supply step the LO at fast needs 8.7 µs, not 8 µs, to come within 0.02 %. The blocks other than lo_core are not drawn yet.
 
 ## Use
 
@@ -85,11 +89,12 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 | `make review` | the block runs of the design review at tt, slow and fast, on the schematic |
 | `make crossings` | each block's shortest bench and osc at the crossings of the specification's ranges, defined in `benches/crossings.toml`, on the schematic |
 | `make trim-mismatch` | the trim bench at tt, slow and fast under the six fixed mismatch seeds (`benches/mismatch.toml`) |
+| `make duty-mismatch` | the duty bench and core_dc at tt, slow and fast under thirty fixed mismatch seeds (`benches/duty_mismatch.toml`), with the duty cycle at 3σ and the σ of the net discharge-to-charge ratio |
 | `make logic` | lo_cal's self-checking bench with the real-number model and its reset test in Icarus, and prints failures and unknown_outputs |
 | `make flow` | lo_cal through the kit's stock OpenROAD flow with its own timing at slow and fast, and redraws `doc/lo_cal_layout.png` |
 | `make datasheet` | redraws the datasheet's frequency and residual plots from the run folders of the last `signoff run signoff/lo.toml` |
 
-`.ci/run` runs `make test` on a fresh clone. No Debian package is needed beyond what the machine image carries (ngspice, signoff, the kit, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`, and a Python with the klayout module in `PYTHON_EXE`); the Python packages are in `requirements.txt`.
+`.ci/run` runs `make test` on a fresh clone and prints its wall time. It needs the tools of the machine image (ngspice, signoff, the kit, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`) and installs Debian's make and python3-venv where they are missing; `make setup` makes a virtual environment under `build/venv` with the Python packages of `requirements.txt`, which every Python step uses, and each layout build runs in a temporary folder of its own.
 
 ## Verification
 

@@ -31,7 +31,7 @@ Unless a row names another run, every figure on this page comes from `signoff ru
 | temperature | −40 to 125 °C |
 | load on lo | 0.5 pF |
 | thresholds | VL = 0.3 V and VH = 0.8 V from VREF |
-| timing capacitor | 2 pF cap_cmim in four parts, with the extracted core wiring and the comparators' inputs 2.29 pF at tt (model characterisation) |
+| timing capacitor | 2 pF cap_cmim in four parts, with the extracted core wiring and the comparators' inputs 2.32 pF at tt (model characterisation) |
 | internal loop rail | vloop = 0.9 V from VREF |
 | reference clock | 4 MHz |
 
@@ -41,36 +41,38 @@ Corners: tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.3
 
 | Row | Limit | tt | slow | fast | Margin | From |
 |---|---|---|---|---|---|---|
-| lo_typical | ≥ 9 and ≤ 10.16 MHz | 9.685 |  |  | 0.4749 | extracted core with schematic blocks |
-| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.685 | 9.068 | 10.27 | 2.068 | extracted core with schematic blocks |
-| startup | ≤ 10 µs | 3.85 | 4.502 | 1.822 | 5.498 | extracted core with schematic blocks |
-| trim_low | ≤ 9 MHz | 7.286 | 6.897 | 7.571 | 1.429 | extracted core |
-| trim_high | ≥ 10.16 MHz | 11.95 | 11.07 | 12.78 | 0.9124 | extracted core |
-| residual | ≤ 10 kHz | 3.304 to 3.95 | 2.83 to 3.669 | 3.257 to 4.356 | 5.644 | model (cal bench) |
-| pushing | ≤ 1 %/V | 0.8048 | 0.4961 | 0.8206 | 0.1794 | extracted core with schematic blocks |
-| supply_ripple | ≤ −40 dBc | −43.39 |  |  | 3.39 | extracted core with schematic blocks |
-| duty_cycle | ≥ 47 and ≤ 53 % | 48.55 to 50.01 | 48.05 to 49.54 | 49.39 to 50.78 | 1.053 | extracted core with schematic blocks |
-| supply_current | ≤ 600 µA | 542.9 |  |  | 57.08 | extracted core with schematic blocks |
-| phase_noise (stretch) | ≤ −60 dBc/Hz | −71.74 | −73.24 | −69.52 | 9.52 | extracted core with schematic blocks |
-| model_agreement | ≤ 1 % | 0.9208 | 0.8818 | 0.8217 | 0.0792 | model and extracted core (model bench) |
+| lo_typical | ≥ 9 and ≤ 10.16 MHz | 9.39 |  |  | 0.39 | extracted core with schematic blocks |
+| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.39 | 8.932 | 9.656 | 1.932 | extracted core with schematic blocks |
+| startup | ≤ 10 µs | 3.989 | 4.497 | 1.979 | 5.503 | extracted core with schematic blocks |
+| trim_low | ≤ 9 MHz | 7.004 | 6.752 | 7.004 | 1.996 | extracted core |
+| trim_high | ≥ 10.16 MHz | 11.67 | 11.02 | 12.17 | 0.86 | extracted core |
+| residual | ≤ 10 kHz | 3.126 to 3.649 | 2.787 to 3.746 | 3.003 to 4.023 | 5.977 | model (cal bench) |
+| pushing | ≤ 1 %/V | 0.787 | 0.523 | 0.622 | 0.213 | extracted core with schematic blocks |
+| supply_ripple | ≤ −40 dBc | −41.99 |  |  | 1.99 | extracted core with schematic blocks |
+| duty_cycle | ≥ 47 and ≤ 53 % | 48.46 to 49.98 | 48.4 to 50.18 | 48.44 to 49.68 | 1.404 | extracted core with schematic blocks |
+| supply_current | ≤ 600 µA | 555.8 |  |  | 44.21 | extracted core with schematic blocks |
+| phase_noise (stretch) | ≤ −60 dBc/Hz | −72.14 | −73.54 | −70.11 | 10.11 | extracted core with schematic blocks |
+| model_agreement | ≤ 1 % | 0.0478 | 0.043 | 0.0454 | 0.952 | model and extracted core (model bench) |
 | logic_bench | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
 | logic_reset | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
 | flow_routing | ≤ 0 | 0 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
 | flow_derate | ≥ 5 % | 5 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
 | flow_setup_slow | ≥ 0 ns | 20.32 |  |  | 20.32 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
-| flow_hold_slow | ≥ 0 ns | 0.359 |  |  | 0.359 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_hold_slow | ≥ 0 ns | 0.305 |  |  | 0.305 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
 | flow_setup_fast | ≥ 0 ns | 20.94 |  |  | 20.94 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
-| flow_hold_fast | ≥ 0 ns | 0.12 |  |  | 0.12 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
+| flow_hold_fast | ≥ 0 ns | 0.099 |  |  | 0.099 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
 | loop_rail_stability | ≥ 45 ° | 81.63 | 82.98 | 81.26 | 36.26 | extracted core with schematic blocks |
-| core_loop_stability | ≥ 45 ° | 71.06 | 69.82 | 58.55 | 13.55 | extracted core with schematic blocks |
+| core_loop_stability | ≥ 45 ° | 70.53 | 75.6 | 63.16 | 18.16 | extracted core with schematic blocks |
+| model_dnl | ≥ −0.5 and ≤ 2.5 LSB | 0.641 | 0.723 | 0.387 | 0.887 | model (carry bench, DC runs) |
+| model_carries | ≤ 0.5 LSB | 0.006 | 0.0033 | 0.0053 | 0.494 | model and extracted core (carry bench, DC runs) |
 
 ## Frequency against code
 
-The ramp current is a base current plus a binary array whose full scale is 0.73 to 0.80 of the base over the corners. Bits 4 to 9 switch 1 to 32 coarse units, and bits 0 to 3 switch coarse units that a PMOS turn-around feeds at a sixteenth of a unit's current. An off bit's current goes to vdd, so its units stay saturated. The charge source runs all the time and the discharge source sinks twice its current while chgb is high. Each half period is C·ΔV/I(code) plus a loop delay of about 6.2 ns (model characterisation at tt), which holds the comparator and latch delays twice, once for the overshoot past the threshold and once for the way back.
+The ramp current is a base current plus a binary array whose full scale is 0.71 to 0.84 of the base over the corners (core_dc, extracted core). Bits 4 to 9 switch 1 to 32 coarse units, bits 5 to 9 each behind a cascode of its own, and bits 0 to 3 switch coarse units that a PMOS turn-around feeds at a sixteenth of a unit's current. An off coarse bit's current goes to vdd, so its units stay saturated. The charge source runs all the time and the discharge source sinks twice its current while chgb is high; lo_sum_amp holds the sum node and the mirror drain at the ladder's 0.55 V level tap. Each half period is C·(ΔV + V_overshoot)/I(code) plus a delay t_delay; at tt the model's characterisation gives C = 2.32 pF, V_overshoot = 23.9 mV and t_delay = 4.79 ns, the overshoot standing for the part of the comparators' delay that goes as the inverse of the ramp's slope.
 
 ![frequency against code](lo_frequency.png)
 
-The curves are the model at each corner, from the parameters that the model bench characterised in the CI run; the points are the transistor transients of the same run (trim at codes 0 and 1023, the characterisation at 256, osc at 512 and the model bench at 768). The model runs 0.5 % fast at code 0 and 0.6, 0.9 and 0.8 to 1.2 % slow at codes 512, 768 and 1023 against these points (tt, slow and fast alike within 0.4 %), since the comparators' delays fall as the ramp steepens and the model keeps the delay fitted at code 256 (design note on the model's loop delay); model_agreement judges code 768. The widest gap between neighbouring code frequencies in the band is 4.4 to 6.8 kHz, about one LSB (cal bench, every corner and sample).
+The curves are the model at each corner, from the parameters that the model bench characterised in the CI run; the points are the transistor transients that the model bench of the same run measured (codes 0, 512, 768 and 1023, which the model was not fitted at, and the fit transients at 128 and 960). The model is within 0.048 % of the transistors at codes 0, 512, 768 and 1023 at every corner (model bench), and its steps at the carries that it was not fitted at are within 0.006 LSB of the transistors' DC steps (carry bench). The widest gap between neighbouring code frequencies in the band is 4.6 to 6.0 kHz, 1.05 to 1.44 times the mean step, over the corners and samples of the cal bench. At slow it lies at the major carry 511 to 512 in three of the six samples and at the carries 607 to 608, 639 to 640 and 767 to 768 in the others, where the sample's mismatch widens the step of a high bit; at tt and fast it lies at a carry into bit 2 or 3, among the codes 371 to 472, where the fine bits' turn-around sets the step.
 
 After a code change the frequency moves to the new code within a few periods and then follows a tail of 0.035 to 0.041 % with a time constant of 5 to 9 µs: a step from 0 to 512 comes within 0.02 % of its final value 3.6 to 6.4 µs after the change, and a 0.24 V supply step in 50 ns 7.2 to 8.7 µs after it (code_jump and supply_step at tt, slow and fast, run to 41 µs; whole LO, extracted core; design note on code settling). lo_cal waits 8 µs after each code change, and 100 µs after the first LO edges at power-up.
 
