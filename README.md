@@ -42,7 +42,7 @@ Every figure below comes from `.ci/run` on a clean clone of commit 8a4b290 with 
 |---|---|---|---|---|---|---|
 | lo_typical | ≥ 9 and ≤ 10.16 MHz | 9.39 |  |  | 0.39 | extracted core with schematic blocks |
 | lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.39 | 8.932 | 9.656 | 1.932 | extracted core with schematic blocks |
-| startup | ≤ 10 µs | 3.989 | 4.497 | 1.979 | 5.503 | extracted core with schematic blocks |
+| startup (first full LO swing) | ≤ 10 µs | 3.989 | 4.497 | 1.979 | 5.503 | extracted core with schematic blocks |
 | trim_low | ≤ 9 MHz | 7.004 | 6.752 | 7.004 | 1.996 | extracted core |
 | trim_high | ≥ 10.16 MHz | 11.67 | 11.02 | 12.17 | 0.86 | extracted core |
 | residual | ≤ 10 kHz | 3.126 to 3.649 | 2.787 to 3.746 | 3.003 to 4.023 | 5.977 | model (cal bench) |
