@@ -206,10 +206,10 @@ A reading of the drawn core, the model and lo_cal against a clean-clone CI run a
      - high
      - The comparators' ramp inputs are held at the ramp's middle during the current sweeps (design note One DC sweep for every code and ramp level).
      - cal (CI): every one of the 18 runs gave a value; the sample that failed runs through on the earlier circuit as well
-   * - The datasheet's startup row read as an LO ready for use, while its frequency is still far low as vbn charges from IREF alone.
+   * - The startup row read as an LO ready for use, while its frequency is still far low as vbn charges from IREF alone.
      - low
-     - The row names the first full LO swing; lo_cal's power-up wait covers the settling.
-     - core_step
+     - The row names the first full LO swing; lo_cal's power-up wait covers settling.
+     - core_step (extracted core)
 
 Crossings
 ---------

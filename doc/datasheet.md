@@ -74,7 +74,7 @@ The ramp current is a base current plus a binary array whose full scale is 0.71 
 
 The curves are the model at each corner, from the parameters that the model bench characterised in the CI run; the points are the transistor transients that the model bench of the same run measured (codes 0, 512, 768 and 1023, which the model was not fitted at, and the fit transients at 128 and 960). The model is within 0.048 % of the transistors at codes 0, 512, 768 and 1023 at every corner (model bench), and its steps at the carries that it was not fitted at are within 0.006 LSB of the transistors' DC steps (carry bench). The widest gap between neighbouring code frequencies in the band is 4.6 to 6.0 kHz, 1.05 to 1.44 times the mean step, over the corners and samples of the cal bench. At slow it lies at the major carry 511 to 512 in three of the six samples and at the carries 607 to 608, 639 to 640 and 767 to 768 in the others, where the sample's mismatch widens the step of a high bit; at tt and fast it lies at a carry into bit 2 or 3, among the codes 371 to 472, where the fine bits' turn-around sets the step.
 
-After a code change the frequency moves to the new code within a few periods and then follows a tail of 0.035 to 0.041 % with a time constant of 5 to 9 µs: a step from 0 to 512 comes within 0.02 % of its final value 3.6 to 6.4 µs after the change, and a 0.24 V supply step in 50 ns 7.2 to 8.7 µs after it (code_jump and supply_step at tt, slow and fast, run to 41 µs; whole LO, extracted core; design note on code settling). lo_cal waits 8 µs after each code change, and 100 µs after the first LO edges at power-up. The startup row runs from the start of a 1 µs ramp of supply, IREF and VREF to the end of the first LO swing from below 20 % to above 80 % of vdd; the LO then swings fully, but its frequency is still far below its settled value, because vbn charges from IREF alone, and lo_cal's power-up wait covers its settling.
+After a code change the frequency moves to the new code within a few periods and then follows a tail of 0.035 to 0.041 % with a time constant of 5 to 9 µs: a step from 0 to 512 comes within 0.02 % of its final value 3.6 to 6.4 µs after the change, and a 0.24 V supply step in 50 ns 7.2 to 8.7 µs after it (code_jump and supply_step at tt, slow and fast, run to 41 µs; whole LO, extracted core; design note on code settling). lo_cal waits 8 µs after each code change, and 100 µs after the first LO edges at power-up. The startup row runs from the start of a 1 µs ramp of supply, IREF and VREF to the end of the first LO swing from below 20 % to above 80 % of vdd; the LO then swings fully, but its frequency is still far below its settled value, because vbn charges from IREF alone, and lo_cal's power-up wait covers its settling (core_step, extracted core; design note on code settling).
 
 ## Calibration
 
