@@ -38,6 +38,7 @@ doc/lo_core_layout.png: build/gds/lo_core.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py build/gds/lo_core.gds $@
 
 test: setup layout
+	$(PYTHON) scripts/tie_distance.py build/gds/lo_core.gds
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIG) signoff/lo_core.toml; do \
 	  start=$$(date +%s); $(SIGNOFF) run $$config; status=$$?; \

@@ -190,6 +190,10 @@ A reading of the drawn core, the model and lo_cal against a clean-clone CI run a
      - high
      - Bits 5 to 9 behind cascodes of their own, so their unit drains no longer move with the code, and the drain tracks kept off the gate lines in the layout; lo_cal's wait after a code change follows the measured settling (design note Ramp current settles slowly after a code change).
      - code_jump and supply_step run to 41 µs (whole LO, extracted core): 0 to 512 within 0.02 % 3.6 to 6.4 µs after the step, the supply step 7.2 and 7.5 µs after it at slow and tt and 8.7 µs at fast (open, signoff/pending); code_settle: 511 to 512 within 0.02 % within 1.2 µs. logic (CI) with CODE_WAIT = 32 (8 µs)
+   * - With a ptap1 strip only below each NMOS row, 20 parts of the reference, bias sink, base, switch, cascode and discharge fingers lay up to 60.70 µm from a p tie, against the 20 µm of the kit's rule LU.b; signoff's drc passed, since the kit's deck flags only a diffusion that lies wholly beyond 20 µm.
+     - high
+     - A ptap1 runs up each end of those rows and up each side of every centre device (design note Tall NMOS fingers far from a substrate tie); ``scripts/tie_distance.py`` measures each part of the N+ active in ``make test``.
+     - tie_distance on the drawn core: at most 18.14 µm; with the centre band's side ties left out (planted fault centre_side_ties_missing, pytest) it finds 4 parts beyond 20 µm
    * - The frequency at code 512 falls 2.7 % from −40 to 125 °C at tt, carried by the loop delay.
      - medium
      - Open: the tracking mode is to follow it.

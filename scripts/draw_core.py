@@ -157,6 +157,7 @@ TRACK_PITCH = 0.8    # metal3 tracks in a channel
 TRACK_WIDTH = 0.3
 SPINE_PITCH = 0.8    # metal4 spines in the left column
 TIE_GAP = 0.8        # tie diffusion to device diffusion
+TIE_WIDTH = 1.0      # side ties of the nmos rows
 X0 = 60.0            # first device column, right of the spines
 
 LAYERS = {
@@ -309,9 +310,9 @@ def via_up(x, y, start):
             square(order[index], x, y, 0.25)
 
 
-def draw_tie(kind, x0, x1, y):
+def draw_tie(kind, x0, x1, y, height=1.0):
     name = "ntap1" if kind == "n" else "ptap1"
-    cell = pcell(name, w=f"{x1 - x0:.2f}u", l="1u")
+    cell = pcell(name, w=f"{x1 - x0:.2f}u", l=f"{height:.2f}u")
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y)))
 
 
@@ -345,13 +346,15 @@ for kind, names in rows:
     terminals = []
     top_y = device_y
     gaps = []
+    spans = []
     for position, name in enumerate(names):
         if name is None:
             x += unit_pitch
             continue
         device = devices[name]
         if device["model"] in ("nmos", "pmos"):
-            found, right, height_top, _ = draw_mos(device, x, device_y)
+            found, right, height_top, diffusion = draw_mos(device, x, device_y)
+            spans.append(diffusion[:2])
         elif device["model"] == "rppd":
             found, right, height_top, _ = draw_rppd(device, x, device_y)
         else:
@@ -372,7 +375,7 @@ for kind, names in rows:
             tie_x = (gaps[0][0] + gaps[0][1]) / 2
         else:
             tie_right = row_right + 2.0
-            tie_x = row_right + 1.0
+            tie_x = row_right + TIE_GAP + TIE_WIDTH / 2
         draw_tie(tie, tie_left, tie_right, row_bottom)
         tie_net = well_net or "vss"
         terminals.append((tie_net, tie_x, row_bottom + 0.5, "metal1"))
@@ -382,6 +385,16 @@ for kind, names in rows:
             terminals.append((tie_net, tie_x, top_y + 2.0, "metal1"))
             top_y += 2.5
             well_boxes.append((tie_left - 1.0, row_bottom - 1.0, tie_right + 1.0, top_y + 1.0))
+    if kind in ("n", "centre"):
+        # a strip below alone leaves the top of a finger wider than about 19 um more than 20 um from a tie
+        # (LU.b), so a tie also runs up each end of the row and up each side of every centre device
+        sides = [spans[0][0] - TIE_GAP - TIE_WIDTH / 2, max(row_right, spans[-1][1]) + TIE_GAP + TIE_WIDTH / 2]
+        if kind == "centre":
+            for (_, left), (right, _) in zip(spans, spans[1:]):
+                sides += [left + TIE_GAP + TIE_WIDTH / 2, right - TIE_GAP - TIE_WIDTH / 2]
+        for side_x in sides:
+            draw_tie("p", side_x - TIE_WIDTH / 2, side_x + TIE_WIDTH / 2, device_y, top_y - device_y)
+            terminals.append(("vss", side_x, top_y - 0.5, "metal1"))
     channel_y = top_y + 1.2
     nets = []
     for net, *_ in terminals:

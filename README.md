@@ -84,7 +84,7 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 |---|---|
 | `make run` | installs the Python packages, simulates the whole LO at tt and code 512, prints its frequency, duty cycle and supply current, and writes `doc/lo_wave.png` |
 | `make layout` | draws lo_core into `build/gds/lo_core.gds` and redraws `doc/lo_core_layout.png` |
-| `make test` | installs the Python packages, draws the layout, runs the measurement tests (pytest), then `signoff run` of `signoff/lo.toml` and `signoff/lo_core.toml` whole, and prints the pending list |
+| `make test` | installs the Python packages, draws the layout, measures the largest distance from lo_core's N+ active to a p tie (`scripts/tie_distance.py`, the kit's rule LU.b), runs the measurement tests (pytest), then `signoff run` of `signoff/lo.toml` and `signoff/lo_core.toml` whole, and prints the pending list |
 | `make bench BENCH=osc CORNER=slow` | one bench at one corner, while designing |
 | `make review` | the block runs of the design review at tt, slow and fast, on the schematic |
 | `make crossings` | each block's shortest bench and osc at the crossings of the specification's ranges, defined in `benches/crossings.toml`, on the schematic |
@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 | `make flow` | lo_cal through the kit's stock OpenROAD flow with its own timing at slow and fast, and redraws `doc/lo_cal_layout.png` |
 | `make datasheet` | redraws the datasheet's frequency and residual plots from the run folders of the last `signoff run signoff/lo.toml` |
 
-`.ci/run` runs `make test` on a fresh clone and prints its wall time. It needs the tools of the machine image (ngspice, signoff, the kit, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`) and installs Debian's make and python3-venv where they are missing; `make setup` makes a virtual environment under `build/venv` with the Python packages of `requirements.txt`, which every Python step uses, and each layout build runs in a temporary folder of its own.
+`.ci/run` runs `make test` on a fresh clone and prints its wall time. It needs the tools of the machine image (ngspice, signoff, the kit, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`) and installs Debian's make, patch and python3-venv where they are missing; `make setup` makes a virtual environment under `build/venv` with the Python packages of `requirements.txt`, which every Python step uses, and each layout build runs in a temporary folder of its own.
 
 ## Verification
 

@@ -105,7 +105,7 @@ The phase noise is an estimate: ngspice's devices are silent in a transient, so 
 
 ## Layout
 
-lo_core is drawn by `scripts/draw_core.py` in 404 µm by 928 µm: the unit array in a common-centroid grid with the reference and base devices at its centre, a dummy ring of poly that forms no transistor, and the ramp capacitor in four symmetric parts. It passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/lo_core.toml`). The drawn core is described in `doc/lo_core_layout.md`.
+lo_core is drawn by `scripts/draw_core.py` in 404 µm by 928 µm: the unit array in a common-centroid grid with the reference and base devices at its centre, a dummy ring of poly that forms no transistor, and the ramp capacitor in four symmetric parts. It passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/lo_core.toml`), and every part of its N+ active lies within 18.14 µm of a p tie, against the 20 µm of the kit's rule LU.b (`scripts/tie_distance.py` on the drawn layout, in `make test`). The drawn core is described in `doc/lo_core_layout.md`.
 
 ![lo_core layout](lo_core_layout.png)
 

@@ -23,7 +23,7 @@ The rows run from the bottom of the cell to its top.
 
 Each device's source, drain and gate rise on Metal2 from a Via1 to a channel of Metal3 tracks above its row, one track for each net of the row. In the array and centre rows the gate lines (vbn, fine_gate) take the top tracks with the vss track below them, so that no unit drain track runs beside a gate line. A net that has tracks in more than one channel, and every port, runs on a Metal4 spine in the column at the left edge, which the tracks reach through Via3. A gate is contacted above the diffusion: in the middle of the poly where L is at least 0.5 µm, and beyond the drain through a poly tab for shorter gates, so that the three Metal2 rises keep their spacing. Each capacitor brings its top plate out on a TopMetal1 tab to a Metal5 island on one side and its bottom plate on a Metal5 tab on the other, and both go down to Metal2 through stacked vias.
 
-Every NMOS row has a ptap1 strip below it on vss, and every PMOS row has ntap1 strips below and above it on its well's net, so that no diffusion lies more than 20 µm from a tie.
+Every NMOS row has a ptap1 strip below it on vss, and every PMOS row has ntap1 strips below and above it on its well's net. The switch, cascode and discharge rows and the centre band hold NMOS fingers up to 116 µm tall, so a 1 µm ptap1 also runs up each end of those rows and up each side of the reference, bias sink and base fingers, 0.8 µm from their diffusion, and rises on Metal2 to the row's vss track. Every part of the N+ active then lies within 18.14 µm of a p tie, against the 20 µm of the kit's rule LU.b.
 
 ## Ports
 
@@ -31,16 +31,18 @@ Every port of the schematic is labelled in the top cell on its Metal4 spine (tex
 
 ## Results
 
-The figures below come from `signoff run signoff/lo_core.toml` on this layout, extracted with capacitance only (SIGNOFF PASS); core_trim_ratio is the core_range bench on the extracted lo_core at tt, slow and fast without mismatch samples, with lo_sum_amp and lo_ladder as schematics.
+The figures below come from `signoff run signoff/lo_core.toml` on this layout, extracted with capacitance only (SIGNOFF PASS); core_trim_ratio is the core_range bench on the extracted lo_core at tt, slow and fast without mismatch samples, with lo_sum_amp and lo_ladder as schematics. The LU.b row comes from `scripts/tie_distance.py` on the same GDS, which `make test` runs: the kit's deck, which signoff's drc runs, flags an N+ diffusion under LU.b only when all of it lies more than 20 µm from a p tie, so the script measures each part of it.
 
 | Item | Result |
 |---|---|
 | DRC, kit deck (density and antenna rules not run) | no violation |
+| LU.b, each part of the N+ active to a p tie (`scripts/tie_distance.py`) | at most 18.14 µm, limit 20 µm |
 | LVS | 132 devices and 22 ports match |
 | size | 404.1 µm × 928.0 µm |
 | lo_core.area_um2 | 374 965 |
-| lo_core.wiring_fF | 12 388 |
+| lo_core.wiring_fF | 12 398 |
 | planted fault array_unit_wrong_bit | caught by LVS (bit 9 W = 330 µm against 320 µm) |
+| planted fault centre_side_ties_missing (pytest) | found by `scripts/tie_distance.py`: 4 parts of the centre fingers beyond 20 µm |
 
 | core_range, extracted | tt | slow | fast |
 |---|---|---|---|
