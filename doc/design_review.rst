@@ -169,11 +169,11 @@ A reading of the drawn core, the model and lo_cal against a clean-clone CI run a
    * - model_agreement judged code 768 alone, where bits 0 to 7 are off, and passed because two errors cancelled (1.20 % from the delay fitted at code 256, pulled back to 0.88 % by the summed bits).
      - high
      - The delay's part that goes as 1/slope enters as an overshoot beside the swing, fitted from a second transient (codes 128 and 960); error_pct is the worst of transistor transients at codes 0, 512, 768 and 1023, with each code's error printed (design note The model's loop delay is fitted at one ramp slope).
-     - model (CI): worst of codes 0, 512, 768 and 1023 0.048, 0.043, 0.045 % at tt, slow and fast
+     - model (CI): worst of codes 0, 512, 768 and 1023 0.047, 0.042, 0.045 % at tt, slow and fast
    * - The mirror drain sat at I·12 kΩ above the discharge diode and moved from 0.61 to 0.81 V over the codes at slow; the sum node followed, the PMOS cascodes kept 0.19 to 0.36 V, and the ramp-averaged currents moved −1.17 and +1.68 % over supply at code 1023.
      - high
      - lo_sum_amp holds the sum node and the mirror drain at the ladder's 0.55 V level tap, the second through a hold amplifier on the cascoded discharge diode's gate; bits 5 to 9 have a cascode each; the PMOS cascode bias has a 10 µm rppd under its diode, the length chosen by the LO's pushing (design notes Mirror drain followed the current, Mirror-drain loop margin of 5.5° at fast, Unit drains moved with the code, and PMOS stacks short of their saturation margins).
-     - core_dc (extracted core, every corner): current over supply within 0.05 % at codes 0 and 512, +0.074 to +0.087 % and −0.047 to −0.063 % at code 1023 (open, signoff/pending); superposition at each carry 15/16 to 511/512 within 0.40 LSB. push (CI): 0.787, 0.523, 0.622 %/V at tt, slow and fast
+     - core_dc (extracted core, every corner): current over supply within 0.05 % at codes 0 and 512, +0.074 to +0.087 % and −0.047 to −0.063 % at code 1023 (open, signoff/pending); superposition at each carry 15/16 to 511/512 within 0.40 LSB. push (CI): 0.782, 0.524, 0.620 %/V at tt, slow and fast
    * - Duty at 3σ: six slow samples followed the discharge-to-charge ratio of the same seeds (σ 2.55 %), so the 3σ duty was 46.9 % while every sample passed.
      - high
      - Charge and mirror sources of 40 µm² each, discharge diode and sources of 160 µm², sources just above their knee (design note Duty cycle at 3σ).
@@ -201,11 +201,11 @@ A reading of the drawn core, the model and lo_cal against a clean-clone CI run a
    * - CI time: the rows took 1412 s and the faults 2833 s on a clean clone, with push and the model bench on the critical path and the bit-8 fault rerunning eighteen cal runs.
      - medium
      - The bit-8 fault reruns the carry bench; push, duty and the model's ramp transients are shorter where the figure moved by less than a tenth of its margin (design note Benches too short for the slowest LO); the characterisation's current sweeps hold the comparators still, which spares a fresh operating point at most points.
-     - CI: 1695 s in all, 1435 s for the rows and 215 s for the faults, on 8 cores, within the aim of 30 minutes
+     - CI: 2659 s in all, 2270 s for the rows and 315 s for the faults, on 8 cores; 14.5 times the 184 s of osc at tt alone on the same machine, over the aim of about ten
    * - With a 30 µm rppd under the PMOS bias diode, which met the current budget best, the charge cascode entered triode over the ramp's top and overshoot at 1.08 V, and push read 1.09, 0.69 and 1.14 %/V at tt, slow and fast.
      - high
      - 10 µm, chosen from push at 0, 10, 20 and 30 µm (design note PMOS stacks short of their saturation margins).
-     - push (CI): 0.787, 0.523, 0.622 %/V at tt, slow and fast
+     - push (CI): 0.782, 0.524, 0.620 %/V at tt, slow and fast
    * - At slow, sample 3, two of the characterisation's current sweeps aborted at the upper trip point, where a comparator sat at its full gain, and the cal run gave no value.
      - high
      - The comparators' ramp inputs are held at the ramp's middle during the current sweeps (design note One DC sweep for every code and ramp level).

@@ -36,22 +36,22 @@ The comparator outputs are high when v(inp) > v(inn). In lo_top, lo_comp_low com
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 8a4b290 with an empty HOME, which ran `signoff run` of `signoff/lo.toml` and `signoff/lo_core.toml` whole, with lo_core extracted from its drawn layout (capacitance only) and the other analog blocks as schematics with estimated wire loads, at the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle and residual ran six fixed mismatch samples at each corner. The model rows come from the real-number model that the same run characterised at each corner and sample, the logic rows from lo_cal's RTL in Icarus, and the flow rows from lo_cal routed by the stock OpenROAD flow and timed by OpenSTA at its own slow and fast corners. Both configurations ended SIGNOFF PASS: every row of `signoff/lo.toml` was met (spec, 23 of 23) and each of the five planted faults was caught. signoff's own table of the run (`build/signoff/lo/spec/values.csv`) marks every analog figure "schematic", although each run's netlist holds lo_core as Magic extracted it.
+Every figure below comes from `.ci/run` on a clean clone of commit 55afccf with an empty HOME, which ran `signoff run` of `signoff/lo.toml` and `signoff/lo_core.toml` whole, with lo_core extracted from its drawn layout (capacitance only) and the other analog blocks as schematics with estimated wire loads, at the kit's corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.32 V, 125 °C, bcs). Duty cycle and residual ran six fixed mismatch samples at each corner. The model rows come from the real-number model that the same run characterised at each corner and sample, the logic rows from lo_cal's RTL in Icarus, and the flow rows from lo_cal routed by the stock OpenROAD flow and timed by OpenSTA at its own slow and fast corners. Both configurations ended SIGNOFF PASS: every row of `signoff/lo.toml` was met (spec, 23 of 23) and each of the five planted faults was caught. signoff's own table of the run (`build/signoff/lo/spec/values.csv`) marks every analog figure "schematic", although each run's netlist holds lo_core as Magic extracted it.
 
 | Row | Limit | tt | slow | fast | Margin | From |
 |---|---|---|---|---|---|---|
 | lo_typical | ≥ 9 and ≤ 10.16 MHz | 9.39 |  |  | 0.39 | extracted core with schematic blocks |
-| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.39 | 8.932 | 9.656 | 1.932 | extracted core with schematic blocks |
+| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.39 | 8.931 | 9.655 | 1.931 | extracted core with schematic blocks |
 | startup (first full LO swing) | ≤ 10 µs | 3.989 | 4.497 | 1.979 | 5.503 | extracted core with schematic blocks |
-| trim_low | ≤ 9 MHz | 7.004 | 6.752 | 7.004 | 1.996 | extracted core |
+| trim_low | ≤ 9 MHz | 7.003 | 6.751 | 7.004 | 1.996 | extracted core |
 | trim_high | ≥ 10.16 MHz | 11.67 | 11.02 | 12.17 | 0.86 | extracted core |
-| residual | ≤ 10 kHz | 3.126 to 3.649 | 2.787 to 3.746 | 3.003 to 4.023 | 5.977 | model (cal bench) |
-| pushing | ≤ 1 %/V | 0.787 | 0.523 | 0.622 | 0.213 | extracted core with schematic blocks |
-| supply_ripple | ≤ −40 dBc | −41.99 |  |  | 1.99 | extracted core with schematic blocks |
+| residual | ≤ 10 kHz | 3.165 to 3.651 | 2.945 to 4.043 | 3.308 to 4.143 | 5.857 | model (cal bench) |
+| pushing | ≤ 1 %/V | 0.782 | 0.524 | 0.620 | 0.218 | extracted core with schematic blocks |
+| supply_ripple | ≤ −40 dBc | −42.01 |  |  | 2.01 | extracted core with schematic blocks |
 | duty_cycle | ≥ 47 and ≤ 53 % | 48.46 to 49.98 | 48.4 to 50.18 | 48.44 to 49.68 | 1.404 | extracted core with schematic blocks |
 | supply_current | ≤ 600 µA | 555.8 |  |  | 44.21 | extracted core with schematic blocks |
 | phase_noise (stretch) | ≤ −60 dBc/Hz | −72.14 | −73.54 | −70.11 | 10.11 | extracted core with schematic blocks |
-| model_agreement | ≤ 1 % | 0.0478 | 0.043 | 0.0454 | 0.952 | model and extracted core (model bench) |
+| model_agreement | ≤ 1 % | 0.0471 | 0.0422 | 0.0448 | 0.953 | model and extracted core (model bench) |
 | logic_bench | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
 | logic_reset | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
 | flow_routing | ≤ 0 | 0 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
@@ -70,7 +70,7 @@ Every figure below comes from `.ci/run` on a clean clone of commit 8a4b290 with 
 | core_trim_ratio, ramp current at code 1023 over code 0 | ≥ 1.65, extracted core | 1.75 | 1.71 | 1.84 | met |
 | drc, lvs | no violation, match | | | | passed |
 
-The whole LO has 229 MOS devices with fingers counted (printed by the trim bench from the netlist it ran, with the extracted core), against the plan's limit of 230. The five planted faults are caught: one of the four ramp capacitor parts left out of both the schematic and the layout, by lo_typical; one of bit 8's sixteen coarse units left out of both, by model_dnl, through the model that the carry bench builds from the faulty circuit; the synchronised Gray count decoded as binary in lo_cal, and lo_cal keeping the farther of its last two codes, both by logic_bench; and a bit-8 unit of the array wired to bit 9 in the layout script, by lvs of `signoff/lo_core.toml`. `.ci/run` took 1695 s (28 minutes, within the aim of 30) of wall time on 8 cores (1651 s for `signoff/lo.toml`, of which 1435 s for the rows and 215 s for the faults, and 21 s for `signoff/lo_core.toml`).
+The whole LO has 229 MOS devices with fingers counted (printed by the trim bench from the netlist it ran, with the extracted core), against the plan's limit of 230. The five planted faults are caught: one of the four ramp capacitor parts left out of both the schematic and the layout, by lo_typical; one of bit 8's sixteen coarse units left out of both, by model_dnl, through the model that the carry bench builds from the faulty circuit; the synchronised Gray count decoded as binary in lo_cal, and lo_cal keeping the farther of its last two codes, both by logic_bench; and a bit-8 unit of the array wired to bit 9 in the layout script, by lvs of `signoff/lo_core.toml`. A sixth, the side ties of lo_core's centre band left out of the layout script, is found by `scripts/tie_distance.py` in pytest. `.ci/run` took 2659 s of wall time on 8 cores (2586 s for `signoff/lo.toml`, of which 2270 s for the rows and 315 s for the faults, and 33 s for `signoff/lo_core.toml`), 14.5 times the 184 s that `signoff sim signoff/lo.toml osc --corner tt` took alone on the same machine after it, against an aim of about ten.
 
 Records too long for CI were run as make targets or single benches on the same circuit and are kept in the design notes: duty over thirty seeds at each corner (`make duty-mismatch`: 3σ about the mean 48.27 to 51.19 % at slow, design note Duty cycle at 3σ), the settling after a code step and a supply step run to 41 µs (design note Ramp current settles slowly after a code change), and the ramp current over supply and the array's superposition at each carry (core_dc, design notes Unit drains moved with the code and PMOS stacks short of their saturation margins).
 

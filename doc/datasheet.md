@@ -42,17 +42,17 @@ Corners: tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C, wcs) and fast (ff, 1.3
 | Row | Limit | tt | slow | fast | Margin | From |
 |---|---|---|---|---|---|---|
 | lo_typical | ≥ 9 and ≤ 10.16 MHz | 9.39 |  |  | 0.39 | extracted core with schematic blocks |
-| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.39 | 8.932 | 9.656 | 1.932 | extracted core with schematic blocks |
+| lo_every_corner | ≥ 7 and ≤ 13 MHz | 9.39 | 8.931 | 9.655 | 1.931 | extracted core with schematic blocks |
 | startup (first full LO swing) | ≤ 10 µs | 3.989 | 4.497 | 1.979 | 5.503 | extracted core with schematic blocks |
-| trim_low | ≤ 9 MHz | 7.004 | 6.752 | 7.004 | 1.996 | extracted core |
+| trim_low | ≤ 9 MHz | 7.003 | 6.751 | 7.004 | 1.996 | extracted core |
 | trim_high | ≥ 10.16 MHz | 11.67 | 11.02 | 12.17 | 0.86 | extracted core |
-| residual | ≤ 10 kHz | 3.126 to 3.649 | 2.787 to 3.746 | 3.003 to 4.023 | 5.977 | model (cal bench) |
-| pushing | ≤ 1 %/V | 0.787 | 0.523 | 0.622 | 0.213 | extracted core with schematic blocks |
-| supply_ripple | ≤ −40 dBc | −41.99 |  |  | 1.99 | extracted core with schematic blocks |
+| residual | ≤ 10 kHz | 3.165 to 3.651 | 2.945 to 4.043 | 3.308 to 4.143 | 5.857 | model (cal bench) |
+| pushing | ≤ 1 %/V | 0.782 | 0.524 | 0.620 | 0.218 | extracted core with schematic blocks |
+| supply_ripple | ≤ −40 dBc | −42.01 |  |  | 2.01 | extracted core with schematic blocks |
 | duty_cycle | ≥ 47 and ≤ 53 % | 48.46 to 49.98 | 48.4 to 50.18 | 48.44 to 49.68 | 1.404 | extracted core with schematic blocks |
 | supply_current | ≤ 600 µA | 555.8 |  |  | 44.21 | extracted core with schematic blocks |
 | phase_noise (stretch) | ≤ −60 dBc/Hz | −72.14 | −73.54 | −70.11 | 10.11 | extracted core with schematic blocks |
-| model_agreement | ≤ 1 % | 0.0478 | 0.043 | 0.0454 | 0.952 | model and extracted core (model bench) |
+| model_agreement | ≤ 1 % | 0.0471 | 0.0422 | 0.0448 | 0.953 | model and extracted core (model bench) |
 | logic_bench | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
 | logic_reset | ≤ 0 | 0 |  |  | 0 | RTL in Icarus, at no corner |
 | flow_routing | ≤ 0 | 0 |  |  | 0 | routed lo_cal in OpenSTA with its own slow and fast Liberty, at no corner |
@@ -72,7 +72,7 @@ The ramp current is a base current plus a binary array whose full scale is 0.71 
 
 ![frequency against code](lo_frequency.png)
 
-The curves are the model at each corner, from the parameters that the model bench characterised in the CI run; the points are the transistor transients that the model bench of the same run measured (codes 0, 512, 768 and 1023, which the model was not fitted at, and the fit transients at 128 and 960). The model is within 0.048 % of the transistors at codes 0, 512, 768 and 1023 at every corner (model bench), and its steps at the carries that it was not fitted at are within 0.006 LSB of the transistors' DC steps (carry bench). The widest gap between neighbouring code frequencies in the band is 4.6 to 6.0 kHz, 1.05 to 1.44 times the mean step, over the corners and samples of the cal bench. At slow it lies at the major carry 511 to 512 in three of the six samples and at the carries 607 to 608, 639 to 640 and 767 to 768 in the others, where the sample's mismatch widens the step of a high bit; at tt and fast it lies at a carry into bit 2 or 3, among the codes 371 to 472, where the fine bits' turn-around sets the step.
+The curves are the model at each corner, from the parameters that the model bench characterised in the CI run; the points are the transistor transients that the model bench of the same run measured (codes 0, 512, 768 and 1023, which the model was not fitted at, and the fit transients at 128 and 960). The model is within 0.047 % of the transistors at codes 0, 512, 768 and 1023 at every corner (model bench), and its steps at the carries that it was not fitted at are within 0.006 LSB of the transistors' DC steps (carry bench). The widest gap between neighbouring code frequencies in the band is 4.6 to 6.0 kHz, 1.06 to 1.44 times the mean step, over the corners and samples of the cal bench. At slow it lies at the major carry 511 to 512 in three of the six samples and at the carries 607 to 608, 639 to 640 and 767 to 768 in the others, where the sample's mismatch widens the step of a high bit; at tt and fast it lies at a carry into bit 2 or 3, among the codes 371 to 472, where the fine bits' turn-around sets the step.
 
 After a code change the frequency moves to the new code within a few periods and then follows a tail of 0.035 to 0.041 % with a time constant of 5 to 9 µs: a step from 0 to 512 comes within 0.02 % of its final value 3.6 to 6.4 µs after the change, and a 0.24 V supply step in 50 ns 7.2 to 8.7 µs after it (code_jump and supply_step at tt, slow and fast, run to 41 µs; whole LO, extracted core; design note on code settling). lo_cal waits 8 µs after each code change, and 100 µs after the first LO edges at power-up. The startup row runs from the start of a 1 µs ramp of supply, IREF and VREF to the end of the first LO swing from below 20 % to above 80 % of vdd; the LO then swings fully, but its frequency is still far below its settled value, because vbn charges from IREF alone, and lo_cal's power-up wait covers its settling (core_step, extracted core; design note on code settling).
 
