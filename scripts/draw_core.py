@@ -388,7 +388,7 @@ for kind, names in rows:
     if kind in ("n", "centre"):
         # a strip below alone leaves the top of a finger wider than about 19 um more than 20 um from a tie
         # (LU.b), so a tie also runs up each end of the row and up each side of every centre device
-        sides = [spans[0][0] - TIE_GAP - TIE_WIDTH / 2, max(row_right, spans[-1][1]) + TIE_GAP + TIE_WIDTH / 2]
+        sides = [spans[0][0] - TIE_GAP - TIE_WIDTH / 2, row_right + TIE_GAP + TIE_WIDTH / 2]
         if kind == "centre":
             for (_, left), (right, _) in zip(spans, spans[1:]):
                 sides += [left + TIE_GAP + TIE_WIDTH / 2, right - TIE_GAP - TIE_WIDTH / 2]

@@ -1,5 +1,3 @@
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import tie_distance  # noqa: E402
+from test_layout_build import copy_project  # noqa: E402
 
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -114,10 +113,7 @@ def test_two_top_cells_need_a_name(tmp_path, capsys):
 
 def test_planted_missing_centre_ties_are_found(tmp_path):
     # the layout script with the centre band's side ties left out, built in a copy
-    shutil.copy2(ROOT / "Makefile", tmp_path)
-    shutil.copy2(ROOT / "requirements.txt", tmp_path)
-    shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
-    (tmp_path / "doc").mkdir()
+    copy_project(tmp_path)
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "centre_side_ties_missing.patch")],
                    cwd=tmp_path, check=True, capture_output=True)
     build = subprocess.run(["make", "-s", "build/gds/lo_core.gds", f"VENV={ROOT / 'build' / 'venv'}"],
