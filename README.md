@@ -70,11 +70,11 @@ Every figure below comes from `.ci/run` on a clean clone of commit 55afccf with 
 | core_trim_ratio, ramp current at code 1023 over code 0 | ≥ 1.65, extracted core | 1.75 | 1.71 | 1.84 | met |
 | drc, lvs | no violation, match | | | | passed |
 
-The whole LO has 229 MOS devices with fingers counted (printed by the trim bench from the netlist it ran, with the extracted core), against the plan's limit of 230. The five planted faults are caught: one of the four ramp capacitor parts left out of both the schematic and the layout, by lo_typical; one of bit 8's sixteen coarse units left out of both, by model_dnl, through the model that the carry bench builds from the faulty circuit; the synchronised Gray count decoded as binary in lo_cal, and lo_cal keeping the farther of its last two codes, both by logic_bench; and a bit-8 unit of the array wired to bit 9 in the layout script, by lvs of `signoff/lo_core.toml`. A sixth, the side ties of lo_core's centre band left out of the layout script, is found by `scripts/tie_distance.py` in pytest. `.ci/run` took 2659 s of wall time on 8 cores (2586 s for `signoff/lo.toml`, of which 2270 s for the rows and 315 s for the faults, and 33 s for `signoff/lo_core.toml`), 14.5 times the 184 s that `signoff sim signoff/lo.toml osc --corner tt` took alone on the same machine after it, against an aim of about ten.
+The whole LO has 229 MOS devices with fingers counted (printed by the trim bench from the netlist it ran, with the extracted core), against the plan's limit of 230. The five planted faults are caught: one of the four ramp capacitor parts left out of both the schematic and the layout, by lo_typical; one of bit 8's sixteen coarse units left out of both, by model_dnl, through the model that the carry bench builds from the faulty circuit; the synchronised Gray count decoded as binary in lo_cal, and lo_cal keeping the farther of its last two codes, both by logic_bench; and a bit-8 unit of the array wired to bit 9 in the layout script, by lvs of `signoff/lo_core.toml`. A sixth, the side ties of lo_core's centre band left out of the layout script, is found by `scripts/tie_distance.py` in pytest. `.ci/run` took 2659 s of wall time on 8 cores (2586 s for `signoff/lo.toml`, of which 2270 s for the rows and 315 s for the faults, and 33 s for `signoff/lo_core.toml`), 14.5 times the 184 s that `signoff sim signoff/lo.toml osc --corner tt` took alone on the same machine after it, against an aim of about ten (listed in `signoff/pending` as ci_time).
 
 Records too long for CI were run as make targets or single benches on the same circuit and are kept in the design notes: duty over thirty seeds at each corner (`make duty-mismatch`: 3σ about the mean 48.27 to 51.19 % at slow, design note Duty cycle at 3σ), the settling after a code step and a supply step run to 41 µs (design note Ramp current settles slowly after a code change), and the ramp current over supply and the array's superposition at each carry (core_dc, design notes Unit drains moved with the code and PMOS stacks short of their saturation margins).
 
-Three figures of the plan stay open and are listed in `signoff/pending`, with the supply-tracking re-trim that the specification names as later work; none is a row of the specification. The ramp-averaged current moves up to 0.087 % over supply at code 1023 against the plan's 0.05 %, because the bias that meets it better raises the LO's pushing over its row. The net discharge-to-charge ratio has a σ of 1.95 % at slow against 1.7 %, while the duty cycle keeps 1.27 % of margin at 3σ. After a 0.24 V supply step the LO at fast needs 8.7 µs, not 8 µs, to come within 0.02 %. The blocks other than lo_core are not drawn yet.
+Three figures of the plan stay open and are listed in `signoff/pending`, with the supply-tracking re-trim that the specification names as later work and CI's time against its aim of 30 minutes; none is a row of the specification. The ramp-averaged current moves up to 0.087 % over supply at code 1023 against the plan's 0.05 %, because the bias that meets it better raises the LO's pushing over its row. The net discharge-to-charge ratio has a σ of 1.95 % at slow against 1.7 %, while the duty cycle keeps 1.27 % of margin at 3σ. After a 0.24 V supply step the LO at fast needs 8.7 µs, not 8 µs, to come within 0.02 %. The blocks other than lo_core are not drawn yet.
 
 ## Use
 
